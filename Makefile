@@ -1,0 +1,69 @@
+# ==========================================================================
+# Makefile    ONDAC build, main job and tests
+# ==========================================================================
+SHELL      := /bin/bash
+PYTHON     ?= python3
+export PDK ?= ihp-sg13g2
+export TMPDIR ?= /tmp
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SEQ_SPICE  := build/seq/ondac_seq.spice
+LUT_STAMP  := build/lut/.done
+
+.PHONY: all setup seq lut sizing wakeup test pytest signoff pending crossings clean
+
+# --------------------------------------------------------------------------
+# Main job: build, then the whole macro's wake-up at typical
+# --------------------------------------------------------------------------
+all: setup seq wakeup
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@for tool in ngspice yosys iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	@mkdir -p build && touch $@
+
+seq: $(SEQ_SPICE)
+
+$(SEQ_SPICE): rtl/ondac_seq.sv rtl/synth.tcl rtl/spice_netlist.py
+	@mkdir -p build/seq
+	yosys -q -c rtl/synth.tcl
+	$(PYTHON) rtl/spice_netlist.py build/seq/ondac_seq.json $@
+
+lut: $(LUT_STAMP)
+
+$(LUT_STAMP): sizing/lut.py
+	$(PYTHON) sizing/lut.py --out build/lut
+	@touch $@
+
+sizing: lut
+	$(PYTHON) sizing/size.py --lut build/lut
+
+wakeup: seq
+	signoff sim signoff/ondac.toml top --corner tt
+
+# --------------------------------------------------------------------------
+# Tests: pytest, then every sign-off configuration whole
+# --------------------------------------------------------------------------
+test: setup seq pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# --------------------------------------------------------------------------
+# Outside CI: shortest benches at the crossings of the ranges
+# --------------------------------------------------------------------------
+crossings: seq
+	for corner in ff_cold ff_hot_low fs_hot_low ss_cold_bcs ff_hot_wcs; do \
+	  signoff sim benches/crossings.toml stab inl --corner $$corner --samples 0 | tee build/crossings.$$corner.log; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+ONDAC inl bench: static transfer of the analog core over all 64 codes
+* ==========================================================================
+* inl.sp    static transfer of the analog core, 64 codes
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias vdrv bench_ibias
+
+* --------------------------------------------------------------------------
+* Code sweep and static enables through kit buffers
+* --------------------------------------------------------------------------
+* The swept source holds the code; each bit source picks its bit out of it.
+vcode  code 0 0
+.func bit(n) {floor(floor(v(code) + 0.5) / 2**n) - 2*floor(floor(v(code) + 0.5) / 2**(n+1))}
+bd0    d0_s 0 v = {vdd} * bit(0)
+bd1    d1_s 0 v = {vdd} * bit(1)
+bd2    d2_s 0 v = {vdd} * bit(2)
+bd3    d3_s 0 v = {vdd} * bit(3)
+bd4    d4_s 0 v = {vdd} * bit(4)
+bd5    d5_s 0 v = {vdd} * bit(5)
+xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
+xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
+xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
+xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
+xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+
+von    on_s  0 {vdd}
+voff   off_s 0 0
+xbon   on    on_s  vdrv 0 sg13g2_buf_1
+xboff  off   off_s vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Analog core and load
+* --------------------------------------------------------------------------
+xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 on on on off vout vout vdd 0 ondac_core
+cload  vout 0 {cload}
+
+* Tight tolerances: a step is 3.125 mV, and the default reltol leaves 0.8 mV.
+.option reltol=1e-6 vntol=1e-8
+.dc vcode 0 63 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let code = v(code)
+let level = v(vout)
+wrdata inl.dat code level
+.endc
+.end

@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# measure.py    settling and linearity figures from bench data
+# ==========================================================================
+"""Reads the tables that the top and inl decks write with wrdata and prints
+their figures as 'name = value' lines. Any missing or unreadable input, or a
+waveform that never does what is measured, raises MeasureError."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND = 1.6e-3            # settling band, half an LSB
+FINAL_WINDOW = 50e-9     # final value: mean of the window's last 50 ns
+WAKE_AFTER_READY = 500e-9   # for a wake-up at code 63
+STEP_AFTER_READY = 150e-9   # for any other window
+GLITCH = 5e-9            # code bits that move within this are one change
+CODES = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Input
+# --------------------------------------------------------------------------
+def read_table(path, wanted):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {name: rows[:, column] for column, name in enumerate(names)}
+    missing = [name for name in wanted if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return table
+
+
+def parameter(name, default=None):
+    word = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if word is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    try:
+        return float(word)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name.upper()} = {word!r} is not a number") from None
+
+
+# --------------------------------------------------------------------------
+# Waveform primitives
+# --------------------------------------------------------------------------
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    found = []
+    for i in index:
+        span = value[i + 1] - value[i]
+        share = (level - value[i]) / span if span else 0.0
+        found.append(time[i] + share * (time[i + 1] - time[i]))
+    return found
+
+
+def level_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean over [start, stop], with the end points interpolated."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([level_at(time, value, start)], value[inside], [level_at(time, value, stop)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def settle_time(time, value, start, stop, final, band=BAND):
+    """Last exit from final +- band within [start, stop]; start if never outside.
+    A waveform still outside the band at stop has not settled."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    error = np.abs(v - final)
+    if error[-1] > band:
+        raise MeasureError(f"never settles within {band * 1e3:.2g} mV of {final:.5g} V before {stop:.4g} s")
+    outside = np.nonzero(error > band)[0]
+    if not len(outside):
+        return float(t[0])
+    i = outside[-1]
+    edge = final + band if v[i] > final else final - band
+    span = v[i + 1] - v[i]
+    share = (edge - v[i]) / span if span else 0.0
+    return float(t[i] + share * (t[i + 1] - t[i]))
+
+
+def ready_time(time, ready, start, stop, threshold):
+    """The time from which ready stays high to the end of the window. A ready
+    that never falls after a change counts as rising at the change itself."""
+    inside = (time >= start) & (time <= stop)
+    t, r = time[inside], ready[inside]
+    if len(t) < 2 or r[-1] < threshold:
+        raise MeasureError(f"ready is not high at {stop:.4g} s")
+    rises = crossings(t, r, threshold, rising=True)
+    if not rises:
+        return float(start)
+    falls = crossings(t, r, threshold, rising=False)
+    if falls and falls[-1] > rises[-1]:
+        raise MeasureError(f"ready falls at {falls[-1]:.4g} s and does not rise again")
+    return float(rises[-1])
+
+
+# --------------------------------------------------------------------------
+# Whole-circuit run: wake-ups, code steps and power-down
+# --------------------------------------------------------------------------
+def decode(time, bits, threshold):
+    codes = np.zeros(len(time), dtype=int)
+    for weight, bit in enumerate(bits):
+        codes += (bit > threshold).astype(int) << weight
+    return codes
+
+
+def events(time, pd, codes, threshold):
+    """(time, kind) with kind 'wake', 'sleep' or 'code', in order."""
+    found = [(t, "wake") for t in crossings(time, pd, threshold, rising=False)]
+    found += [(t, "sleep") for t in crossings(time, pd, threshold, rising=True)]
+    changes = np.nonzero(np.diff(codes))[0]
+    last = -math.inf
+    for i in changes:
+        if time[i + 1] - last > GLITCH:
+            found.append((float(time[i + 1]), "code"))
+        last = time[i + 1]
+    return sorted(found)
+
+
+def top_figures(table, vdd, vref_lo, vref_hi):
+    time, vout, ready, pd = table["time"], table["v(vout)"], table["v(ready)"], table["v(pd)"]
+    threshold = vdd / 2
+    codes = decode(time, [table[f"v(d{bit})"] for bit in range(6)], threshold)
+    lsb = (vref_hi - vref_lo) / CODES
+    found = events(time, pd, codes, threshold)
+    if not any(kind == "wake" for _, kind in found):
+        raise MeasureError("pd is never released")
+
+    # A code change in power-down starts no window of its own.
+    asleep = level_at(time, pd, time[0]) > threshold
+    bounds = [(float(time[0]), "sleep" if asleep else "code")]
+    for when, kind in found:
+        if kind == "code" and asleep:
+            continue
+        asleep = {"wake": False, "sleep": True}.get(kind, asleep)
+        bounds.append((when, kind))
+    bounds.append((float(time[-1]), "end"))
+
+    wakeups, leads, settles, errors = [], [], [], []
+    for (start, kind), (stop, _) in zip(bounds[:-1], bounds[1:]):
+        if kind == "sleep":
+            floor = window_mean(time, vout, stop - FINAL_WINDOW, stop)
+            errors.append(abs(floor))
+            continue
+        code = int(codes[np.searchsorted(time, stop) - 1])
+        at_ready = ready_time(time, ready, start, stop, threshold)
+        needed = WAKE_AFTER_READY if kind == "wake" and code == CODES - 1 else STEP_AFTER_READY
+        if stop - at_ready < needed:
+            raise MeasureError(f"the window at {start:.4g} s ends {(stop - at_ready) * 1e9:.0f} ns after ready, "
+                               f"less than {needed * 1e9:.0f} ns")
+        final = window_mean(time, vout, stop - FINAL_WINDOW, stop)
+        settled = settle_time(time, vout, start, stop, final)
+        leads.append(at_ready - settled)
+        errors.append(abs(final - (vref_lo + code * lsb)))
+        if kind == "wake":
+            wakeups.append(max(settled, at_ready) - start)
+            settles.append(settled - start)
+    if not leads:
+        raise MeasureError("no window with the macro awake")
+    return {
+        "wakeup_ns": max(wakeups) * 1e9,
+        "settle_ns": max(settles) * 1e9,
+        "ready_lead_ns": min(leads) * 1e9,
+        "err_mv": max(errors) * 1e3,
+        "windows": len(leads),
+    }
+
+
+# --------------------------------------------------------------------------
+# Static linearity over the 64 codes
+# --------------------------------------------------------------------------
+def linearity(levels, vref_lo, vref_hi):
+    """Endpoint-fit INL and DNL in LSB of (vref_hi - vref_lo) / 64."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"need {CODES} finite levels, got {levels.shape}")
+    lsb = (vref_hi - vref_lo) / CODES
+    fitted_step = (levels[-1] - levels[0]) / (CODES - 1)
+    line = levels[0] + fitted_step * np.arange(CODES)
+    steps = np.diff(levels)
+    inl = (levels - line) / lsb
+    dnl = (steps - fitted_step) / lsb
+    middle = vref_lo + CODES // 2 * lsb
+    return {
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "min_step_lsb": float(np.min(steps) / lsb),
+        "mid_err_mv": float((levels[CODES // 2] - middle) * 1e3),
+        "gain_err_pct": float((fitted_step / lsb - 1) * 100),
+        "offset_mv": float((levels[0] - vref_lo) * 1e3),
+    }
+
+
+def inl_levels(table):
+    code, vout = table["code"], table["level"]
+    order = np.argsort(code)
+    if not np.array_equal(code[order], np.arange(CODES)):
+        raise MeasureError(f"codes are not exactly 0 to {CODES - 1}")
+    return vout[order]
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("top", "inl"):
+        raise MeasureError("usage: measure.py top|inl (reads $SIGNOFF_DIR)")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vref_lo, vref_hi = parameter("vref_lo"), parameter("vref_hi")
+    if argv[1] == "top":
+        table = read_table(folder / "top.dat", ["time", "v(vout)", "v(ready)", "v(pd)"] + [f"v(d{bit})" for bit in range(6)])
+        figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi)
+    else:
+        table = read_table(folder / "inl.dat", ["code", "level"])
+        figures = linearity(inl_levels(table), vref_lo, vref_hi)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        sys.exit(1)

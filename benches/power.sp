@@ -1,0 +1,63 @@
+ONDAC power bench: supply current in power-down and when active
+* ==========================================================================
+* power.sp    supply current in power-down and when active
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+.param tclk = {1/fclk}
+.param twake = {16*tclk + 3n}
+.param tstop = {twake + 800n}
+.param tavg  = {10*tclk}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+* Drivers sit on their own rail, so vvdd carries the macro alone.
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias_m vdrv bench_ibias
+vib    ibias_m ibias 0
+
+* --------------------------------------------------------------------------
+* Clock running throughout, pd released once, code 32
+* --------------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
+vd5    d5_s  0 {vdd}
+vd0    d0_s  0 0
+xbclk  clk clk_s vdrv 0 sg13g2_buf_1
+xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+xbd0   dlo d0_s  vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Macro and its loads
+* --------------------------------------------------------------------------
+xdut   vref_hi vref_lo ibias dlo dlo dlo dlo dlo d5 pd clk vout ready vdd 0 ondac
+cload  vout 0 {cload}
+xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
+
+.save i(vvdd) i(vib) i(vhi) i(vlo) v(vout) v(ready)
+.option klu
+.tran 1n {tstop}
+
+* Power-down: ten clock periods before pd falls, clock running.
+.meas tran ivdd_pd avg i(vvdd) from={twake - tavg} to={twake}
+.meas tran iib_pd  avg i(vib)  from={twake - tavg} to={twake}
+.meas tran ihi_pd  avg i(vhi)  from={twake - tavg} to={twake}
+.meas tran ilo_pd  avg i(vlo)  from={twake - tavg} to={twake}
+* Active: the last ten clock periods, well after ready.
+.meas tran ivdd_on avg i(vvdd) from={tstop - tavg} to={tstop}
+.meas tran iib_on  avg i(vib)  from={tstop - tavg} to={tstop}
+.meas tran ready_on find v(ready) at={tstop}
+
+* Reference currents count too, so a string left connected in power-down shows.
+.meas tran idd_pd_ua  param='(-ivdd_pd + iib_pd + abs(ihi_pd) + abs(ilo_pd)) * 1e6'
+.meas tran iref_pd_ua param='(abs(ihi_pd) + abs(ilo_pd)) * 1e6'
+.meas tran idd_on_ua  param='(-ivdd_on + iib_on) * 1e6'
+.end

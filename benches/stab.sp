@@ -1,0 +1,67 @@
+ONDAC stab bench: follower loop gain through the string and tree
+* ==========================================================================
+* stab.sp    follower loop gain at codes 0, 32 and 63
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias vdrv bench_ibias
+
+* --------------------------------------------------------------------------
+* Code and static enables through kit buffers
+* --------------------------------------------------------------------------
+vcode  code 0 0
+.func bit(n) {floor(floor(v(code) + 0.5) / 2**n) - 2*floor(floor(v(code) + 0.5) / 2**(n+1))}
+bd0    d0_s 0 v = {vdd} * bit(0)
+bd1    d1_s 0 v = {vdd} * bit(1)
+bd2    d2_s 0 v = {vdd} * bit(2)
+bd3    d3_s 0 v = {vdd} * bit(3)
+bd4    d4_s 0 v = {vdd} * bit(4)
+bd5    d5_s 0 v = {vdd} * bit(5)
+xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
+xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
+xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
+xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
+xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+
+von    on_s  0 {vdd}
+voff   off_s 0 0
+xbon   on    on_s  vdrv 0 sg13g2_buf_1
+xboff  off   off_s vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Analog core with the loop broken at the inverting input
+* --------------------------------------------------------------------------
+* The inductor closes the loop for the operating point and opens it for AC,
+* where the test signal drives vfb through the capacitor.
+xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 on on on off vout vfb vdd 0 ondac_core
+cload  vout 0 {cload}
+lbreak vout vfb 1g
+cinj   vfb inj 1
+vinj   inj 0 dc 0 ac 1
+
+.control
+foreach code 0 32 63
+  alter vcode dc = $code
+  ac dec 40 1k 10g
+  let loop = -v(vout) / v(vfb)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop) * 180 / pi
+  meas ac fu_hz when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=fu_hz
+  meas ac a0_db find loop_db at=1e3
+  let pm_deg = 180 + phase_deg
+  print pm_deg
+end
+.endc
+.end

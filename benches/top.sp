@@ -1,0 +1,81 @@
+ONDAC top bench: wake-up, code steps and power-down of the whole macro
+* ==========================================================================
+* top.sp    whole macro wake-up, code steps and power-down
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+* --------------------------------------------------------------------------
+* Timeline
+* --------------------------------------------------------------------------
+* Wake-ups at code 63 and code 32, each just after and just before a
+* rising clock edge, then code steps 0, 21, 42, 63 while awake, then pd.
+.param tclk = {1/fclk}
+.param tw1 = {8*tclk + 3n}    tp1 = {tw1 + 800n}
+.param tw2 = {39*tclk - 3n}   tp2 = {tw2 + 800n}
+.param tc0 = {tp2 + 100n}
+.param tw3 = {70*tclk + 3n}   tp3 = {tw3 + 650n}
+.param tw4 = {96*tclk - 3n}
+.param tc1 = {tw4 + 650n}     tc2 = {tc1 + 350n}
+.param tc3 = {tc2 + 350n}     tc4 = {tc3 + 350n}
+.param tp4 = {tc4 + 350n}     tstop = {tp4 + 200n}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias_m vdrv bench_ibias
+vib    ibias_m ibias 0
+
+* --------------------------------------------------------------------------
+* Clock, power-down and code through kit buffers
+* --------------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+1n} 0 {tp1} 0 {tp1+1n} {vdd}
++                  {tw2} {vdd} {tw2+1n} 0 {tp2} 0 {tp2+1n} {vdd}
++                  {tw3} {vdd} {tw3+1n} 0 {tp3} 0 {tp3+1n} {vdd}
++                  {tw4} {vdd} {tw4+1n} 0 {tp4} 0 {tp4+1n} {vdd})
+* codes 63, 32 (in pd), 0, 21, 42, 63
+vd0    d0_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+1n} 0 {tc2} 0 {tc2+1n} {vdd}
++                  {tc3} {vdd} {tc3+1n} 0 {tc4} 0 {tc4+1n} {vdd})
+vd1    d1_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+1n} 0 {tc3} 0 {tc3+1n} {vdd})
+vd2    d2_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+1n} 0 {tc2} 0 {tc2+1n} {vdd}
++                  {tc3} {vdd} {tc3+1n} 0 {tc4} 0 {tc4+1n} {vdd})
+vd3    d3_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+1n} 0 {tc3} 0 {tc3+1n} {vdd})
+vd4    d4_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+1n} 0 {tc2} 0 {tc2+1n} {vdd}
++                  {tc3} {vdd} {tc3+1n} 0 {tc4} 0 {tc4+1n} {vdd})
+vd5    d5_s  0 pwl(0 {vdd} {tc1} {vdd} {tc1+1n} 0 {tc3} 0 {tc3+1n} {vdd})
+
+xbclk  clk clk_s vdrv 0 sg13g2_buf_1
+xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
+xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
+xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
+xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
+xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
+xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Macro and its loads
+* --------------------------------------------------------------------------
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
+cload  vout 0 {cload}
+xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
+
+.save v(vout) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.option klu
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata top.dat v(vout) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.endc
+.end

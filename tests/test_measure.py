@@ -1,0 +1,237 @@
+# ==========================================================================
+# test_measure.py    known-answer tests of the bench measurements
+# ==========================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+LO, HI = 0.7, 0.9
+LSB = (HI - LO) / 64
+
+
+# --------------------------------------------------------------------------
+# Settling
+# --------------------------------------------------------------------------
+def overshoot_wave():
+    """Rises to 1.010 V at 10 ns, then falls linearly to 1.000 V at 20 ns."""
+    time = np.linspace(0, 40e-9, 4001)
+    value = np.where(time < 10e-9, 1.010 * time / 10e-9,
+                     np.where(time < 20e-9, 1.010 - 0.010 * (time - 10e-9) / 10e-9, 1.0))
+    return time, value
+
+
+def test_settling_is_the_last_exit_not_the_first_entry():
+    time, value = overshoot_wave()
+    settled = measure.settle_time(time, value, 0, 40e-9, 1.0)
+    # Exit through 1.0016 V on the falling ramp: 10 ns + 8.4 ns.
+    assert settled == pytest.approx(18.4e-9, abs=0.02e-9)
+    # A first-crossing measure would give about 9.9 ns.
+    assert settled > 15e-9
+
+
+def test_settling_of_an_exponential():
+    tau = 7e-9
+    time = np.linspace(0, 200e-9, 20001)
+    value = 0.9 - 0.9 * np.exp(-time / tau)
+    settled = measure.settle_time(time, value, 0, 200e-9, 0.9)
+    assert settled == pytest.approx(tau * np.log(0.9 / 1.6e-3), rel=2e-3)
+
+
+def test_settling_from_above_and_below_alike():
+    time, value = overshoot_wave()
+    mirrored = 2.0 - value
+    assert measure.settle_time(time, mirrored, 0, 40e-9, 1.0) == pytest.approx(
+        measure.settle_time(time, value, 0, 40e-9, 1.0), abs=1e-12)
+
+
+def test_never_settled_fails():
+    time = np.linspace(0, 100e-9, 101)
+    value = 0.5 * time / 100e-9
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0, 100e-9, 1.0)
+
+
+def test_window_mean_weights_by_time():
+    time = np.array([0, 1e-9, 10e-9])
+    value = np.array([0.0, 1.0, 1.0])
+    assert measure.window_mean(time, value, 0, 10e-9) == pytest.approx(0.95)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, value, 5e-9, 20e-9)
+
+
+# --------------------------------------------------------------------------
+# Ready
+# --------------------------------------------------------------------------
+def test_ready_rise_not_fall():
+    time = np.linspace(0, 100e-9, 1001)
+    ready = np.where((time > 20e-9) & (time < 30e-9), VDD, 0.0)
+    ready = np.where(time > 60e-9, VDD, ready)
+    assert measure.ready_time(time, ready, 0, 100e-9, VDD / 2) == pytest.approx(60e-9, abs=0.2e-9)
+
+
+def test_ready_that_never_fell_counts_at_the_change():
+    time = np.linspace(0, 100e-9, 1001)
+    ready = np.full_like(time, VDD)
+    assert measure.ready_time(time, ready, 10e-9, 100e-9, VDD / 2) == pytest.approx(10e-9)
+
+
+def test_missing_ready_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_time(time, np.zeros_like(time), 0, 100e-9, VDD / 2)
+
+
+# --------------------------------------------------------------------------
+# Whole-circuit run
+# --------------------------------------------------------------------------
+def synthetic_run(wakes):
+    """wakes: (code, settle_ns, ready_ns) for each pd release, 1 us apart."""
+    time = np.arange(0, (len(wakes) + 1) * 1000e-9, 0.1e-9)
+    pd = np.full_like(time, VDD)
+    ready = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(6)]
+    for n, (code, settle, at_ready) in enumerate(wakes):
+        start, stop = (n + 0.1) * 1000e-9, (n + 1.0) * 1000e-9
+        awake = (time >= start) & (time < stop)
+        pd[awake] = 0.0
+        target = LO + code * LSB
+        # Linear rise that reaches the target at settle_ns, pulled down 5 ns after pd.
+        driven = (time >= start) & (time < stop + 5e-9)
+        since = time[driven] - start
+        vout[driven] = np.where(since < settle * 1e-9, target * since / (settle * 1e-9), target)
+        ready[awake & (time >= start + at_ready * 1e-9)] = VDD
+        for bit in range(6):
+            bits[bit][(time >= n * 1000e-9) & (time < stop)] = VDD * ((code >> bit) & 1)
+    table = {"time": time, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd}
+    table |= {f"v(d{bit})": bits[bit] for bit in range(6)}
+    return table
+
+
+def test_top_figures_known():
+    table = synthetic_run([(63, 200, 250)])
+    figures = measure.top_figures(table, VDD, LO, HI)
+    # The ramp leaves the band 1.6 mV below target at (1 - 1.6m/target) of 200 ns.
+    settle = 200 * (1 - 1.6e-3 / (LO + 63 * LSB))
+    assert figures["settle_ns"] == pytest.approx(settle, abs=0.3)
+    assert figures["wakeup_ns"] == pytest.approx(250, abs=0.3)
+    assert figures["ready_lead_ns"] == pytest.approx(250 - settle, abs=0.3)
+    assert figures["err_mv"] < 0.01
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_top_figures_pick_the_worst_in_either_order(order):
+    wakes = [(63, 100, 250), (32, 300, 280)][::order]
+    figures = measure.top_figures(synthetic_run(wakes), VDD, LO, HI)
+    assert figures["wakeup_ns"] == pytest.approx(300 * (1 - 1.6e-3 / (LO + 32 * LSB)), abs=0.5)
+    assert figures["ready_lead_ns"] < 0
+
+
+def test_early_ready_is_negative_lead():
+    figures = measure.top_figures(synthetic_run([(63, 260, 200)]), VDD, LO, HI)
+    assert figures["ready_lead_ns"] == pytest.approx(200 - 260 * (1 - 1.6e-3 / (LO + 63 * LSB)), abs=0.3)
+
+
+def test_output_error_has_its_sign_removed_and_scale():
+    table = synthetic_run([(21, 100, 200)])
+    table["v(vout)"] = np.where(table["v(vout)"] > 0.1, table["v(vout)"] - 4e-3, table["v(vout)"])
+    assert measure.top_figures(table, VDD, LO, HI)["err_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_ready_missing_in_a_window_fails():
+    table = synthetic_run([(63, 100, 250)])
+    table["v(ready)"][:] = 0
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(table, VDD, LO, HI)
+
+
+# --------------------------------------------------------------------------
+# Linearity
+# --------------------------------------------------------------------------
+def ideal_levels():
+    return LO + LSB * np.arange(64)
+
+
+def test_linearity_of_a_bump():
+    levels = ideal_levels()
+    levels[20] += 0.5 * LSB
+    figures = measure.linearity(levels, LO, HI)
+    assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["dnl_lsb"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["min_step_lsb"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_linearity_ignores_gain_and_offset():
+    levels = 0.705 + 1.02 * LSB * np.arange(64)
+    figures = measure.linearity(levels, LO, HI)
+    assert figures["inl_lsb"] < 1e-9
+    assert figures["gain_err_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_non_monotonic_step_is_negative():
+    levels = ideal_levels()
+    levels[40] -= 1.5 * LSB
+    assert measure.linearity(levels, LO, HI)["min_step_lsb"] == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_mid_code_error_sign():
+    levels = ideal_levels() + 2e-3
+    assert measure.linearity(levels, LO, HI)["mid_err_mv"] == pytest.approx(2.0, abs=1e-9)
+    levels = ideal_levels() - 3e-3
+    assert measure.linearity(levels, LO, HI)["mid_err_mv"] == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_wrong_number_of_levels_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.linearity(ideal_levels()[:63], LO, HI)
+
+
+# --------------------------------------------------------------------------
+# Input files and the command line
+# --------------------------------------------------------------------------
+def write_inl(folder, lines):
+    (folder / "inl.dat").write_text("\n".join(lines) + "\n")
+
+
+def run_main(folder, bench="inl"):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VREF_LO": "0.7", "SIGNOFF_VREF_HI": "0.9", "SIGNOFF_VDD": "1.2"}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), bench],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    write_inl(tmp_path, ["code level"] + [f"{code} {LO + code * LSB:.9f}" for code in range(64)])
+    done = run_main(tmp_path)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["inl_lsb"]) < 1e-9 and float(figures["min_step_lsb"]) == pytest.approx(1.0)
+
+
+def test_missing_file_fails(tmp_path):
+    done = run_main(tmp_path)
+    assert done.returncode != 0 and "no such file" in done.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    write_inl(tmp_path, ["code level"] + [f"{code} 0.7x" for code in range(64)])
+    assert run_main(tmp_path).returncode != 0
+
+
+def test_missing_code_fails(tmp_path):
+    write_inl(tmp_path, ["code level"] + [f"{code} {LO + code * LSB:.9f}" for code in range(63)])
+    assert run_main(tmp_path).returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "top.dat").write_text("time v(vout)\n0 0\n1e-9 0\n2e-9 0\n")
+    assert run_main(tmp_path, "top").returncode != 0

@@ -1,0 +1,177 @@
+# ==========================================================================
+# test_seq.py    Icarus and netlist tests of ondac_seq
+# ==========================================================================
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "ondac_seq.sv"
+BENCH = ROOT / "tests" / "seq" / "tb_seq.sv"
+SYNTH = ROOT / "rtl" / "synth.tcl"
+SPICE_WRITER = ROOT / "rtl" / "spice_netlist.py"
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+CELL_MODELS = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_udp.v"]
+CELL_SPICE = KIT / "spice" / "sg13g2_stdcell.spice"
+
+PORTS = "clk pd d0 d1 d2 d3 d4 d5 en_bias en_str en_buf pull_dn ready vdd vss"
+SETTLE_DEFAULT = 5
+MIN_CHECKS = 200
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH")
+
+
+def run(command, cwd, env=None):
+    result = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"{command[0]} failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
+    return result.stdout
+
+
+def bench_counts(output):
+    """Failure and check counts printed by the bench, or an error text."""
+    counts = {}
+    for key in ("SEQ_FAILURES", "SEQ_CHECKS", "SEQ_X_OUTPUTS"):
+        found = re.findall(rf"^{key} (\d+)$", output, re.MULTILINE)
+        if len(found) != 1:
+            return None, f"{key} printed {len(found)} times"
+        counts[key] = int(found[0])
+    return counts, ""
+
+
+def check_bench(output):
+    counts, error = bench_counts(output)
+    assert counts is not None, f"garbled bench output: {error}\n{output}"
+    assert counts["SEQ_CHECKS"] >= MIN_CHECKS, f"only {counts['SEQ_CHECKS']} checks ran\n{output}"
+    assert counts["SEQ_X_OUTPUTS"] == 0, output
+    assert counts["SEQ_FAILURES"] == 0, output
+
+
+def simulate(sources, folder, options):
+    need("iverilog")
+    need("vvp")
+    # The kit's cell models use specify constructs that Icarus cannot
+    # compile, so timing is dropped and only their function is simulated.
+    run(["iverilog", "-g2012", "-gno-specify", *options, "-o", "bench.vvp",
+         *map(str, sources)], folder)
+    return run(["vvp", "-n", "bench.vvp"], folder)
+
+
+def kit_pin_orders():
+    orders = {}
+    for line in CELL_SPICE.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            orders[fields[1]] = fields[2:]
+    return orders
+
+
+# --------------------------------------------------------------------------
+# Netlist build
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    need("yosys")
+    folder = tmp_path_factory.mktemp("seq_netlist")
+    env = dict(os.environ, SEQ_OUT=str(folder), TMPDIR="/tmp", TERM="xterm")
+    run(["yosys", "-q", "-l", str(folder / "synth.log"), "-c", str(SYNTH)], folder, env)
+    run(["python3", str(SPICE_WRITER), str(folder / "ondac_seq.json"),
+         str(folder / "ondac_seq.spice")], folder)
+    return folder
+
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("settle", [SETTLE_DEFAULT, 1, 7])
+def test_rtl_bench(tmp_path, settle):
+    output = simulate([BENCH, RTL, *CELL_MODELS], tmp_path, [f"-Ptb_seq.SETTLE={settle}"])
+    check_bench(output)
+
+
+def test_gate_bench(tmp_path, netlist):
+    output = simulate([BENCH, netlist / "ondac_seq.v", *CELL_MODELS], tmp_path,
+                      ["-DGATE", f"-Ptb_seq.SETTLE={SETTLE_DEFAULT}"])
+    check_bench(output)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "SEQ_CHECKS 400\nSEQ_X_OUTPUTS 0\n",
+    "SEQ_CHECKS 400\nSEQ_X_OUTPUTS 0\nSEQ_FAILURES x1\n",
+    "SEQ_CHECKS 400\nSEQ_X_OUTPUTS 0\nSEQ_FAILURES 0\nSEQ_FAILURES 0\n",
+    "SEQ_CHECKS 400\nSEQ_X_OUTPUTS 0\nSEQ_FAILURES 3\n",
+    "SEQ_CHECKS 12\nSEQ_X_OUTPUTS 0\nSEQ_FAILURES 0\n",
+])
+def test_bad_bench_output_fails(output):
+    with pytest.raises(AssertionError):
+        check_bench(output)
+
+
+# --------------------------------------------------------------------------
+# Netlists
+# --------------------------------------------------------------------------
+
+def test_verilog_netlist_holds_cells_only(netlist):
+    text = (netlist / "ondac_seq.v").read_text()
+    assert not re.search(r"^\s*assign\b", text, re.MULTILINE)
+    assert "1'h" not in text and "1'b" not in text
+    assert "sg13g2_lgcp_1 clock_gate" in text
+    assert "sg13g2_or2_1 clock_hold" in text
+
+
+def test_spice_header(netlist):
+    lines = (netlist / "ondac_seq.spice").read_text().splitlines()
+    assert "generated by rtl/spice_netlist.py" in lines[0]
+    subckts = [line for line in lines if line.lower().startswith(".subckt")]
+    assert subckts == [f".subckt ondac_seq {PORTS}"]
+    assert lines[-1] == ".ends ondac_seq"
+
+
+def test_spice_port_order(netlist):
+    """Every X line follows the kit's .subckt pin order, one net per bit."""
+    orders = kit_pin_orders()
+    module = json.loads((netlist / "ondac_seq.json").read_text())["modules"]["ondac_seq"]
+    lines = [line.split() for line in (netlist / "ondac_seq.spice").read_text().splitlines()
+             if line.startswith("X")]
+    assert len(lines) == len(module["cells"])
+
+    net_of_bit = {}
+    for port, info in module["ports"].items():
+        for index, bit in enumerate(info["bits"]):
+            net_of_bit[bit] = port + (str(index) if len(info["bits"]) > 1 else "")
+
+    for fields in lines:
+        cell = module["cells"][fields[0][1:]]
+        kind = fields[-1]
+        nets = fields[1:-1]
+        assert kind == cell["type"]
+        assert len(nets) == len(orders[kind])
+        for pin, net in zip(orders[kind], nets):
+            if pin in ("VDD", "VSS"):
+                assert net == pin.lower()
+                continue
+            bit = cell["connections"][pin][0]
+            assert net_of_bit.setdefault(bit, net) == net, f"{fields[0]} pin {pin}"
+
+    assert len(set(net_of_bit.values())) == len(net_of_bit)
+
+
+def test_dff_port_order_example(netlist):
+    text = (netlist / "ondac_seq.spice").read_text()
+    flops = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) vdd vss sg13g2_dfrbpq_1$", text, re.MULTILINE)
+    assert flops
+    assert {clock for _, clock, _, _ in flops} == {"gclk", "code_clk"}
+    assert any(q == "out_on" and d == "buf_on" for q, _, d, _ in flops)

@@ -1,0 +1,18 @@
+# Power-down leakage through the follower
+
+In power-down at ff_hot the first cut of the follower drew 0.40 to 0.43 uA
+(follower bench), and the whole macro 1.05 uA (power bench at ff_hot,
+schematic), over the 1 uA of the specification.
+
+Cause: vout is pulled to vss while vsel rests at vref_lo, so M1 conducts and
+M2, reverse-biased with VGS = 0, leaks from the tail node into the pull-down.
+M4 mirrors the current of M3 into vout as well. The low-VT pair at 105 C
+conducts enough for this to matter, and nothing in the follower opened the
+path because its ports carried no enable. The long tree drivers and local
+inverters at L = 0.13 um added about 0.15 uA more.
+
+Fix: ondac_ota took an en_buf port. A PMOS in the M2 drain opens the path
+(it sits outside the headroom of M1 and M4), and a PMOS holds the mirror gate
+at vdd so that M4 is off. The follower bench then gave 0.12 uA for the
+follower and bias at ff_hot. The tree drivers and the local inverters of the
+follower and bias went to L = 0.25 um and minimum width.
