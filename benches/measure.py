@@ -16,7 +16,7 @@ import numpy as np
 BAND = 1.6e-3            # settling band, half an LSB
 FINAL_WINDOW = 50e-9     # final value: mean of the window's last 50 ns
 WAKE_AFTER_READY = 500e-9   # for a wake-up at code 63
-STEP_AFTER_READY = 150e-9   # for any other window
+STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 CODES = 64
 

@@ -16,9 +16,9 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 .param tc0 = {tp2 + 100n}
 .param tw3 = {70*tclk + 3n}   tp3 = {tw3 + 650n}
 .param tw4 = {96*tclk - 3n}
-.param tc1 = {tw4 + 650n}     tc2 = {tc1 + 350n}
-.param tc3 = {tc2 + 350n}     tc4 = {tc3 + 350n}
-.param tp4 = {tc4 + 350n}     tstop = {tp4 + 200n}
+.param tc1 = {tw4 + 650n}     tc2 = {tc1 + 400n}
+.param tc3 = {tc2 + 400n}     tc4 = {tc3 + 400n}
+.param tp4 = {tc4 + 400n}     tstop = {tp4 + 200n}
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias

@@ -27,7 +27,15 @@ V_TOP = CODES[-1]
 V_BOTTOM = 0.7
 V_MID = 0.8
 
-R_SOURCE = 150e3          # string and tree at mid-code, worst case
+# Source impedance that the feedback pole sees at and above f_u. The string's
+# own capacitance shunts its mid-code resistance there, and the string bench
+# gives 18 to 21 kOhm at 50 MHz at code 32; 30 kOhm leaves margin.
+R_SOURCE = 30e3
+
+# Drawn output capacitor. It stands above the minimum that the pole limits
+# give, so that the mirror doublet sits above 4.5 f_u and its slow tail stays
+# small; the stab bench through the real string and tree gave 78 degrees.
+C_COMP = 450e-15
 A_VT_NMOS = 3.9e-3        # V um
 A_VT_PMOS = 2.2e-3
 MIN_AREA = 10.0           # um2, pair and mirror
@@ -75,8 +83,8 @@ def round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def size(tables, i_tail=4e-6, l12=1.5, gm_id_pair=16.0, l34=0.5, gm_id_mirror=22.0,
-         l56=3.0, gm_id_tail=14.0, n5=1, n6=5, mirror_area=2 * MIN_AREA):
+def size(tables, i_tail=8e-6, l12=1.5, gm_id_pair=16.0, l34=0.5, gm_id_mirror=22.0,
+         l56=3.0, gm_id_tail=14.0, n5=2, n6=5, mirror_area=2 * MIN_AREA):
     """Widths from gm/ID targets. The pair is set at tt, the mirror at fs_cold
     (its top margin is the narrowest there) and the tail at ss_cold (bottom
     margin). The output capacitance is then raised until the feedback pole
@@ -102,7 +110,8 @@ def size(tables, i_tail=4e-6, l12=1.5, gm_id_pair=16.0, l34=0.5, gm_id_mirror=22
         c_out_needed = max_c_out_needed(table, corner, design)
         need = max(need, c_out_needed)
     c_comp = max(0.0, need - C_LOAD - output_parasitic(tables["tt"], design, "tt"))
-    design.c_comp = round_up(c_comp, 10e-15) if c_comp > 0 else 0.0
+    design.c_comp_min = round_up(c_comp, 10e-15) if c_comp > 0 else 0.0
+    design.c_comp = max(C_COMP, design.c_comp_min)
     return design
 
 
@@ -338,7 +347,8 @@ def describe(design):
         f"M3/M4   W {d.w34:5.1f} um  L {d.l34:4.1f} um",
         f"M5      {d.n5} x W {d.w_unit:4.1f} um  L {d.l56:4.1f} um",
         f"M6      {d.n6} x W {d.w_unit:4.1f} um  L {d.l56:4.1f} um",
-        f"C_comp  {d.c_comp * 1e15:5.0f} fF on out",
+        f"C_comp  {d.c_comp * 1e15:5.0f} fF on out"
+        + (f" (pole limits need {d.c_comp_min * 1e15:.0f} fF)" if hasattr(d, "c_comp_min") else ""),
         f"I_tail  {d.i_tail * 1e6:5.1f} uA  (active {I_BIAS * 1e6 + d.i_tail * 1e6:4.1f} uA"
         " plus logic)",
     ])

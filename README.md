@@ -1,0 +1,79 @@
+# ONDAC
+
+ONDAC is a 6-bit resistor-string voltage DAC with a power-gated unity-gain
+buffer on IHP SG13G2 (sg13_lv devices). It sets the reference of a buck
+converter's error amplifier and is switched off between set-point updates, so
+its main figure is the wake-up time: from power-down release the output must
+come within half an LSB (1.6 mV) in under 1 us, and the ready flag must not
+rise before it does. The output spans 0.7 V to 0.896875 V in steps of
+3.125 mV into 50 fF, from reference taps of 0.7 V and 0.9 V.
+
+## 1 Design
+
+A string of 64 rhigh units (W 1 um, L 1.5 um, folded into 8 rows with a dummy
+at each row end) divides the references. A PMOS switch S_top disconnects it in
+power-down. A binary tree of 126 CMOS transmission gates selects the tap into
+the non-inverting input of a 5T follower with an NMOS pair. The follower's
+tail is mirrored from the 20 uA bias pin through switches that open in
+power-down, when an NMOS also pulls the output to ground. A synthesised
+sequencer on the kit's standard cells enables the bias and the string at once
+when pd falls, then the buffer, releases the pull-down after a 2-stage
+synchroniser, counts five clock edges and raises ready.
+
+```
+ vref_hi --[1k]--+                        d[5:0]
+                 S_top (PMOS)               |
+                 |  ondac_string            v
+                 |  64 x rhigh   t1..t63  ondac_tree   vsel    ondac_ota
+                 |  8 folded rows ======> 126 TGs  =======> (+)          +--> vout
+ vref_lo --[1k]--+-- t0                                     (-) <--------+   50 fF
+                                                             | vbn       |
+ ibias ----> ondac_bias (M6 diode, switches, clamps) --------+-----------+ pull-down
+ clk, pd --> ondac_seq --> en_bias, en_str, en_buf, pull_dn ;  ready --> pin
+```
+
+The technique that sets the design apart is the sizing of the follower
+against its headroom window at every corner. At 1.14 V and an input of
+0.897 V the published 5T sizing (Sizing for Basic 5T-OTA) leaves M1 without
+drain-source voltage. Here the PMOS mirror runs in deep weak inversion
+(gm/ID of 21 to 33) to keep VSG3 low, and `sizing/size.py` prints, from gm/ID
+tables that `sizing/lut.py` sweeps in ngspice, both top margins and the
+bottom margin with the 3 sigma offset, the gain, the endpoint INL of the
+follower error, the pole ratios and the wake-up budget at every corner and
+crossing. `doc/sizing.rst` tabulates what changed from the published sizing
+and why.
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+The two commands below do all the set-up on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make` | builds the sequencer netlist and runs the main job, the whole macro's wake-up at tt on transistors |
+| `make test` | builds everything, runs pytest and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+Other targets are `make sizing` (lookup tables and the sizing table) and
+`make crossings` (block benches at the crossings of the ranges, outside CI).
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off
+command), ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Yosys with
+read_slang, Icarus Verilog 13, GNU make and Python 3 with numpy and pytest
+(installed by `make`). Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failed item is on the list of open items
+in `signoff/pending`.
+
+## 4 Repository
+
+| folder | contents |
+|---|---|
+| `ip/` | one hand-written SPICE subcircuit a block, and the top level `ondac.spice`; `generate.py` types out the regular string and tree netlists |
+| `rtl/` | the sequencer in SystemVerilog, its Yosys script and the SPICE netlist writer |
+| `benches/` | ngspice decks named after the figures that the sign-off reads, and `measure.py` for settling and linearity |
+| `sizing/` | gm/ID sweeps and the sizing script |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest of the sizing tables, the measurements and the sequencer |
+| `doc/` | sizing record, design review findings and notes on design failures |
