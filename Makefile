@@ -35,11 +35,11 @@ $(SEQ_SPICE): rtl/ondac_seq.sv rtl/synth.tcl rtl/spice_netlist.py
 lut: $(LUT_STAMP)
 
 $(LUT_STAMP): sizing/lut.py
-	$(PYTHON) sizing/lut.py --out build/lut
+	$(PYTHON) sizing/lut.py
 	@touch $@
 
 sizing: lut
-	$(PYTHON) sizing/size.py --lut build/lut
+	$(PYTHON) sizing/size.py
 
 wakeup: seq
 	signoff sim signoff/ondac.toml top --corner tt
@@ -47,7 +47,7 @@ wakeup: seq
 # --------------------------------------------------------------------------
 # Tests: pytest, then every sign-off configuration whole
 # --------------------------------------------------------------------------
-test: setup seq pytest signoff pending
+test: setup seq sizing pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -20,9 +20,9 @@ device     W / L (um)           gm/ID         reason
 =========  ===================  ============  ==================================
 M1, M2     7 / 1.5              18 to 28      W x L above 10 um2, top margin
 M3, M4     40 / 0.5, 4 fingers  22 to 37      VSG3 low for the top margin
-M5         3.5 / 3, 1 unit      9 to 15       bottom margin at ss_cold
-M6         3.5 / 3, 5 units     n/a           tail of 1/5 of ibias (4 uA)
-C_comp     cap_cmim 21.3 x 21.3 n/a           680 fF, f_u against source pole
+M5         3.5 / 3, 2 units     9 to 15       bottom margin at ss_cold
+M6         3.5 / 3, 5 units     n/a           tail of 2/5 of ibias (8 uA)
+C_comp     cap_cmim 17.3 x 17.3 n/a           450 fF, f_u against source pole
 =========  ===================  ============  ==================================
 
 2 Changes from the published sizing
@@ -34,12 +34,12 @@ of 1.45 V or more. Its figures and the values used here are compared below.
 =====================  ==================  =====================  ==================================================
 item                   published           this design            reason
 =====================  ==================  =====================  ==================================================
-tail current           4 uA                4 uA (5:1 from ibias)  kept, active current 24 uA at tt
+tail current           4 uA                8 uA (5:2 from ibias)  slew of the wake-up, active current 28 uA at tt
 pair gm/ID, L          10, 5 um            18 to 28, 1.5 um       short pair halves Cgs1 for the source pole
 mirror gm/ID, L        5, 5 um             22 to 37, 0.5 um       VSG3 of 0.73 V left M1 no VDS at 1.14 V
 tail gm/ID, L          5, 5 um             9 to 15, 3 um          VDS5 is only 0.2 V at vin = 0.7 V and ss_cold
-output capacitance     50 fF load          50 fF + 680 fF MIM     f_u below 1/5 of the 150 kOhm source pole
-f_u                    28.6 MHz            7 to 14 MHz            source pole and mirror doublet
+output capacitance     50 fF load          50 fF + 450 fF MIM     f_u below 1/5 of the source pole, doublet above 4 f_u
+f_u                    28.6 MHz            17 to 30 MHz           source pole and mirror doublet
 A0                     34.8 dB             24 to 28 dB            short devices, A0 is flat so INL stays low
 =====================  ==================  =====================  ==================================================
 
@@ -67,14 +67,17 @@ mirror pole over f_u                     3
 The follower error is e(v) = (Vbal - v) / A0(v) with Vbal = vdd - VSG3. The
 sign is chosen so that e is vout - vin, because below Vbal the output devices
 M2 and M4 see more drain voltage than M1 and M3, so vout sits high. The
-feedback pole uses 150 kOhm of source resistance at every corner with no
-capacitance on vsel. A capacitor on vsel of at least four times Cgs1/2 would
-turn that pole into a doublet and allow a smaller C_comp.
+feedback pole uses 30 kOhm of source impedance at every corner with no
+capacitance on vsel. The string's mid-code resistance (53 to 75 kOhm) is
+shunted by its own capacitance above 10 to 20 MHz, and the string and tree
+bench gives 18 to 21 kOhm at 50 MHz at code 32 (schematic, tt). The pole
+limits need 310 fF of C_comp, and 450 fF is drawn to keep the mirror doublet
+above 4 f_u.
 
 4 Commands
 ==========
 
-``python3 sizing/lut.py`` builds the seven tables under ``build/lut/`` in
+``make sizing`` runs both scripts. ``python3 sizing/lut.py`` builds the seven tables under ``build/lut/`` in
 about 30 s with three ngspice runs at a time. ``python3 sizing/size.py``
 prints the table at the locked corners and crossings in about 12 s
 (``--ci`` for the locked corners only, ``--published`` adds the published
