@@ -19,7 +19,7 @@ The sizes are listed in the table below.
 device     W / L (um)           gm/ID         reason
 =========  ===================  ============  ==================================
 M1, M2     7 / 1.5              18 to 28      W x L above 10 um2, top margin
-M3, M4     40 / 0.5, 4 fingers  22 to 37      VSG3 low for the top margin
+M3, M4     52 / 0.5, 4 fingers  21 to 33      VSG3 low, VDsat4 at 105 C
 M5         3.5 / 3, 2 units     9 to 15       bottom margin at ss_cold
 M6         3.5 / 3, 5 units     n/a           tail of 2/5 of ibias (8 uA)
 C_comp     cap_cmim 17.3 x 17.3 n/a           450 fF, f_u against source pole

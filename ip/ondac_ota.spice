@@ -9,32 +9,40 @@
 * shortest that keeps VDS1 - VDsat1 above 50 mV at 1.14 V and 105 C, and the
 * short pair keeps Cgs1/2 small against the source resistance of the tree.
 xm1 mir inp tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xm2 drain2 inn tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+xm2 node inn tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
 * Mirror load
 * Deep weak inversion (gm/ID above 30 at -40 C) keeps VSG3 low for the top
-* margin of M1, and VDsat4 stays near 0.13 V at 105 C. L of 0.5 um keeps the
-* mirror pole above 5 f_u at this width.
-xm3 mir mir vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=6.8p as=6.8p pd=40.34u ps=40.34u
-xm4 out mir vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ad=6.8p as=6.8p pd=40.34u ps=40.34u
+* margin of M1. At 8 uA and 105 C, VDsat4 sits near its weak-inversion floor,
+* and 52 um is the width that holds VSD4 - VDsat4 at 0.1 V at 1.14 V. L of
+* 0.5 um keeps the mirror pole above 3 f_u at this width.
+xm3 mir mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+xm4 node mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
 
 * Tail
 * Two units of the bias block's M6, so 2/5 of ibias (8 uA). The slew into
 * the output capacitor, not the small-signal pole, sets the wake-up time.
-xm5a tail vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm5b tail vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xm5a foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xm5b foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * Output capacitor
 * 450 fF holds f_u near 25 MHz at fs_cold, where the phase margin through
 * the string and tree is lowest, and slews 0.9 V in about 50 ns at 8 uA.
-xc1 out vss cap_cmim w=17.3u l=17.3u
+xc1 node vss cap_cmim w=17.3u l=17.3u
 
-* Power-down cut
-* With vout pulled down and vsel left at vref_lo, M1 and a reverse-biased M2
-* would leak from vdd into the pull-down. The PMOS in the M2 drain breaks
-* that path, sits outside the headroom of M1 and M4, and the mirror gate is
-* held at vdd so that M4 is off too.
-xsw2 out en_buf_b drain2 vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Output switch
+* In power-down vout is pulled to vss while vsel rests at vref_lo, so M4 at
+* VSG = 0 and a reverse-biased M2 would leak from vdd into the pull-down.
+* The switch opens both paths. It carries no DC current when closed, so it
+* costs no headroom and no offset, and with the load it makes a pole above
+* 1 GHz. The mirror gate is held at vdd so that M3 and M4 are off too.
+xsw  out en_buf_b node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* Tail switch
+* With vsel at vref_lo in power-down, M1 follows it and holds the tail node
+* near 0.65 V, where M5 at VGS = 0 leaks about 70 nA at ff_hot. The switch
+* opens that path. It takes about 4 mV of the 0.18 V bottom margin of M5.
+xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvn en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -45,6 +53,8 @@ c_mir mir vss 2f
 * estimate
 c_tail tail vss 1f
 * estimate
-c_out out vss 3f
+c_node node vss 2f
+* estimate
+c_out out vss 2f
 
 .ends ondac_ota

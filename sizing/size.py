@@ -84,7 +84,7 @@ def round_up(value, step):
 
 
 def size(tables, i_tail=8e-6, l12=1.5, gm_id_pair=16.0, l34=0.5, gm_id_mirror=22.0,
-         l56=3.0, gm_id_tail=14.0, n5=2, n6=5, mirror_area=2 * MIN_AREA):
+         l56=3.0, gm_id_tail=14.0, n5=2, n6=5, mirror_area=26.0):
     """Widths from gm/ID targets. The pair is set at tt, the mirror at fs_cold
     (its top margin is the narrowest there) and the tail at ss_cold (bottom
     margin). The output capacitance is then raised until the feedback pole

@@ -16,3 +16,11 @@ Fix: ondac_ota took an en_buf port. A PMOS in the M2 drain opens the path
 at vdd so that M4 is off. The follower bench then gave 0.12 uA for the
 follower and bias at ff_hot. The tree drivers and the local inverters of the
 follower and bias went to L = 0.25 um and minimum width.
+
+A device-level operating point at ff_hot in power-down (follower and bias
+alone) then showed 74 nA through M1 and the two M5 units. M1 follows vsel and
+holds the tail near 0.65 V, where M5 at VGS = 0 still conducts. A second
+version moved the cut: a PMOS switch now sits between the drains of M2 and M4
+and vout, where it carries no DC current, and an NMOS switch sits between the
+tail and M5, where it takes about 4 mV of the 0.18 V bottom margin. The
+follower and bias then drew 0.059 uA at ff_hot (follower bench, schematic).
