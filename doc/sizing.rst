@@ -23,6 +23,8 @@ M3, M4     52 / 0.5, 4 fingers  21 to 33      VSG3 low, VDsat4 at 105 C
 M5         3.5 / 3, 2 units     9 to 15       bottom margin at ss_cold
 M6         3.5 / 3, 5 units     n/a           tail of 2/5 of ibias (8 uA)
 C_comp     cap_cmim 17.3 x 17.3 n/a           450 fF, f_u against source pole
+switches   PMOS 4 / 0.13 out,   n/a           open the power-down leakage paths
+           NMOS 4 / 0.13 tail
 =========  ===================  ============  ==================================
 
 2 Changes from the published sizing
@@ -72,7 +74,9 @@ capacitance on vsel. The string's mid-code resistance (53 to 75 kOhm) is
 shunted by its own capacitance above 10 to 20 MHz, and the string and tree
 bench gives 18 to 21 kOhm at 50 MHz at code 32 (schematic, tt). The pole
 limits need 310 fF of C_comp, and 450 fF is drawn to keep the mirror doublet
-above 4 f_u.
+above 4 f_u. The power-down switches are not in the script: the output
+switch carries no DC current, and the tail switch takes about 4 mV of the
+bottom margin of M5.
 
 4 Commands
 ==========
