@@ -42,7 +42,10 @@ xsw  out en_buf_b node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u 
 * With vsel at vref_lo in power-down, M1 follows it and holds the tail node
 * near 0.65 V, where M5 at VGS = 0 leaks about 70 nA at ff_hot. The switch
 * opens that path. It takes about 4 mV of the 0.18 V bottom margin of M5.
+* The clamp holds foot at vss in power-down, because a node held only by
+* leakage made the transient collapse to zero time step at en_buf.
 xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvn en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u

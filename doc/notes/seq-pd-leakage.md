@@ -32,10 +32,16 @@ half, and the six step flops (SETTLE = 4) for most of the rest.
 
 ## 3 Fix
 
-Not done. The cell count cannot drop much while the code is stored and the
-steps remain a shift register, because every stored bit costs a flop of about
-34 nA. The options are a binary settle counter once SETTLE exceeds about 6,
-latches (sg13g2_dlhrq_1) for the code register, which leak about 20 % less
-than flops, or a supply switch for the sequencer with isolation of its
-outputs in power-down. The last option is the only one that brings the figure
-well under 1 uA, and it changes the power-down scheme of the macro.
+The hold multiplexers of the code register were replaced by a second kit
+clock gate (sg13g2_lgcp_1) that stops the register's clock while every step
+is set, with the same function. With SETTLE = 5 the sequencer has 13 flops
+and two clock gates, and it drew 0.716 uA at ff_hot in the whole macro (power
+bench with a separate supply for each block, schematic). The follower's
+power-down switches and long select drivers brought the whole macro to
+0.871 uA at ff_hot (power bench, schematic, CI run), under the 1 uA of the
+specification with 13 % margin.
+
+Every stored bit still costs a flop of about 34 nA, so the sequencer remains
+the largest share. A binary settle counter, latches for the code register, or
+a supply switch for the sequencer with its outputs held by pd are the options
+left, and only the last brings the figure well under 1 uA.

@@ -10,10 +10,11 @@ rshunt, trapezoidal integration, a 0.5 ns step, 100 fF on the reference pins).
 
 Cause: the bench's maximum step was its 0.1 ns print step, which forced 64,000
 time points through about 900 PSP transistors at about 40 ms a point. The
-failures come from the current tolerance: at the default abstol of 1 pA the
+failures went away with a looser current tolerance, which points at the
 Newton iteration at the reference node, where the 24 um S_top carries 1.3 uA
-at a fraction of a millivolt, cannot settle the current balance of the
-large PSP devices, and the step is cut until it collapses.
+at a fraction of a millivolt: at the default abstol of 1 pA it does not meet
+the current balance of the large PSP devices, and the step is cut until it
+collapses. This was inferred from the runs and not traced inside the model.
 
 Fix: the print step went to 1 ns (the step control still shortens it at every
 edge), reltol to 1e-4 and abstol to 1e-11 for every bench, and the top and
