@@ -45,7 +45,36 @@ and why.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/ondac.toml` in the CI run of
+this design (the `.ci/run` of a fresh clone, 19 minutes on 8 cores, of which
+the top bench took 11 to 16 minutes a corner). Every figure is from the
+schematic netlists on the kit's transistors, with estimated wire loads; no
+block is drawn yet. The worst value over the five locked corners is given
+with the corner where it occurs.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| wake-up from pd release at codes 63 and 32 (top) | at most 1000 ns | 216.8 ns | ss_hot; not measured at ss_cold (see below) |
+| ready lead over settling (top) | at least 0 ns | 100.1 ns | ss_hot; not measured at ss_cold |
+| whole-circuit error at the checkpoints (top) | at most 30 mV | 17.4 mV (8.1 mV at tt) | ff_hot; not measured at ss_cold |
+| INL, endpoint fit (inl) | at most 1 LSB | 0.128 LSB | ss_hot |
+| smallest step (inl) | at least 0 LSB | 0.927 LSB | ss_hot |
+| DNL under mismatch, 30 samples (inl) | at most 0.5 LSB | 0.187 LSB | ss_cold |
+| mid-code error with 3 sigma, 30 samples (inl) | within 30 mV | 16.4 mV | ff_hot |
+| phase margin through string and tree (stab) | at least 60 deg | 75.8 deg | fs_cold |
+| active supply current (power) | at most 50 uA | 30.0 uA | tt |
+| power-down supply current (power) | at most 1 uA | 0.875 uA | ff_hot |
+| reference current in power-down (power, own row) | at most 0.1 uA | 0.006 uA | ff_hot |
+| stretch: wake-up within 300 ns (top) | at most 300 ns | 216.8 ns | ss_hot |
+| stretch: output noise, 1 kHz to 100 MHz, from .noise (noise) | at most 600 uVrms | 234.8 uVrms | tt |
+
+At ss_cold the top bench's transient stopped with 'timestep too small' at
+3.65 us, on the code change from 32 to 0, so the three top rows are open at
+that corner and listed in `signoff/pending`. The model, the sequencer's
+model bench, the flow and the drawn string are not built yet, and their rows
+are open too. The sign-off therefore ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The plan's budget of 2 minutes a corner for the top bench is not met, and the
+whole of CI stays under its 30 minute aim.
 
 ## 3 Use
 

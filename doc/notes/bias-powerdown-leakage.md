@@ -24,3 +24,10 @@ version moved the cut: a PMOS switch now sits between the drains of M2 and M4
 and vout, where it carries no DC current, and an NMOS switch sits between the
 tail and M5, where it takes about 4 mV of the 0.18 V bottom margin. The
 follower and bias then drew 0.059 uA at ff_hot (follower bench, schematic).
+
+A clamp later went on the node between the tail switch and M5, which holds it
+at vss in power-down instead of leaving it to leakage. With the clamp, three
+short whole-circuit runs that had stopped with a zero time step when en_buf
+rose passed that point (top deck to 1.2 us at tt, ss_hot and ss_cold). The
+follower and bias drew 0.052 uA at ff_hot with the clamp (operating point of
+the two blocks in power-down, schematic).
