@@ -13,7 +13,9 @@ It is sized by gm/ID from lookup tables of sg13_lv_nmos and sg13_lv_pmos that
 corner from those tables and prints the headroom window, gain, linearity,
 offset, pole ratios and wake-up estimate.
 
-The sizes are listed in the table below.
+The figures in this record come from ``sizing/size.py`` on the lookup tables
+of the kit's devices, unless a bench is named, and no layout is involved. The
+sizes are listed in the table below.
 
 =========  ===================  ============  ==================================
 device     W / L (um)           gm/ID         reason
