@@ -46,7 +46,7 @@ and why.
 ## 2 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in the CI run of
-this design (the `.ci/run` of a fresh clone, 19 minutes on 8 cores, of which
+this design (the `.ci/run` of a fresh clone, 22 minutes on 8 cores, of which
 the top bench took 11 to 16 minutes a corner). Every figure is from the
 schematic netlists on the kit's transistors, with estimated wire loads; no
 block is drawn yet. The worst value over the five locked corners is given

@@ -24,3 +24,8 @@ clock edge at 0.28 us and 0.34 us (tt and ss_hot) then passed 1.2 us with
 either change alone. The top and power decks use KLU, which cut a further 20 %
 of the time, and the timeline was shortened to the windows that the
 measurement needs.
+
+Open: with these options the CI run still stopped at ss_cold, at 3.65 us on
+the code change from 32 to 0, while tt, ss_hot, fs_cold and ff_hot ran to the
+end. The three rows of the top bench are open at that corner until the
+convergence is mended.
