@@ -10,6 +10,8 @@ and each finding below was worked at the corner where it binds. The table
 gives the failing case, its severity, the fix, and the test or run that covers
 it. "Later" marks a cover that comes with a part not built yet, and that part
 is listed in ``signoff/pending``. No limit of the specification was eased.
+The figures in the failing cases are the reviewers' hand estimates from the
+plan, not results of a simulation run.
 
 .. list-table::
    :header-rows: 1

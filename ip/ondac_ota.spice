@@ -35,18 +35,23 @@ xc1 node vss cap_cmim w=17.3u l=17.3u
 * VSG = 0 and a reverse-biased M2 would leak from vdd into the pull-down.
 * The switch opens both paths. It carries no DC current when closed, so it
 * costs no headroom and no offset, and with the load it makes a pole above
-* 1 GHz. The mirror gate is held at vdd so that M3 and M4 are off too.
+* 1 GHz. The mirror gate is held at vdd (below) so that M3 and M4 are off.
 xsw  out en_buf_b node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Tail switch
 * With vsel at vref_lo in power-down, M1 follows it and holds the tail node
 * near 0.65 V, where M5 at VGS = 0 leaks about 70 nA at ff_hot. The switch
 * opens that path. It takes about 4 mV of the 0.18 V bottom margin of M5.
-* The clamp holds foot at vss in power-down, because a node held only by
-* leakage made the transient collapse to zero time step at en_buf.
+* The clamp holds foot at vss in power-down rather than leaving it to
+* leakage, which also let short whole-circuit runs pass en_buf where they
+* had stopped with a zero time step.
 xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Mirror gate hold
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Local inverter
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvn en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
