@@ -5,12 +5,15 @@ SHELL      := /bin/bash
 PYTHON     ?= python3
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= /opt/eda/bin/python3
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQ_SPICE  := build/seq/ondac_seq.spice
 LUT_STAMP  := build/lut/.done
+STRING_GDS := build/gds/ondac_string.gds
 
-.PHONY: all setup seq lut sizing wakeup test pytest signoff pending crossings clean
+.PHONY: all setup seq layout kit-rules lut sizing wakeup test pytest signoff pending crossings clean
 
 # --------------------------------------------------------------------------
 # Main job: build, then the whole macro's wake-up at typical
@@ -32,6 +35,15 @@ $(SEQ_SPICE): rtl/ondac_seq.sv rtl/synth.tcl rtl/spice_netlist.py
 	yosys -q -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py build/seq/ondac_seq.json $@
 
+layout: $(STRING_GDS)
+
+$(STRING_GDS): layout/ondac_string.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/ondac_string.py $@
+
+kit-rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py $(STRING_GDS)
+
 lut: $(LUT_STAMP)
 
 $(LUT_STAMP): sizing/lut.py
@@ -47,12 +59,12 @@ wakeup: seq
 # --------------------------------------------------------------------------
 # Tests: pytest, then every sign-off configuration whole
 # --------------------------------------------------------------------------
-test: setup seq sizing pytest signoff pending
+test: setup seq layout kit-rules sizing pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -19,6 +19,7 @@ WAKE_AFTER_READY = 500e-9   # for a wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 CODES = 64
+PULL_DN = "v(xdut.pull_dn)"
 
 
 class MeasureError(Exception):
@@ -130,6 +131,16 @@ def ready_time(time, ready, start, stop, threshold):
     return float(rises[-1])
 
 
+def held_level(time, vout, pull_dn, start, stop, threshold):
+    """Largest |vout| from pd release at start until the pull-down lets go."""
+    releases = [t for t in crossings(time, pull_dn, threshold, rising=False) if start <= t <= stop]
+    if not releases and level_at(time, pull_dn, start) > threshold:
+        raise MeasureError(f"the pull-down is never released after {start:.4g} s")
+    release = releases[0] if releases else start
+    inside = (time >= start) & (time < release)
+    return max([abs(level_at(time, vout, start))] + list(np.abs(vout[inside])))
+
+
 # --------------------------------------------------------------------------
 # Whole-circuit run: wake-ups, code steps and power-down
 # --------------------------------------------------------------------------
@@ -172,7 +183,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         bounds.append((when, kind))
     bounds.append((float(time[-1]), "end"))
 
-    wakeups, leads, settles, errors = [], [], [], []
+    wakeups, leads, settles, errors, held = [], [], [], [], []
     for (start, kind), (stop, _) in zip(bounds[:-1], bounds[1:]):
         if kind == "sleep":
             floor = window_mean(time, vout, stop - FINAL_WINDOW, stop)
@@ -191,6 +202,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         if kind == "wake":
             wakeups.append(max(settled, at_ready) - start)
             settles.append(settled - start)
+            held.append(held_level(time, vout, table[PULL_DN], start, stop, threshold))
     if not leads:
         raise MeasureError("no window with the macro awake")
     return {
@@ -198,6 +210,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         "settle_ns": max(settles) * 1e9,
         "ready_lead_ns": min(leads) * 1e9,
         "err_mv": max(errors) * 1e3,
+        "held_mv": max(held) * 1e3,
         "windows": len(leads),
     }
 
@@ -244,7 +257,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref_lo, vref_hi = parameter("vref_lo"), parameter("vref_hi")
     if argv[1] == "top":
-        table = read_table(folder / "top.dat", ["time", "v(vout)", "v(ready)", "v(pd)"] + [f"v(d{bit})" for bit in range(6)])
+        table = read_table(folder / "top.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
         figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi)
     else:
         table = read_table(folder / "inl.dat", ["code", "level"])

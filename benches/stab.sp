@@ -40,15 +40,14 @@ xbon   on    on_s  vdrv 0 sg13g2_buf_1
 xboff  off   off_s vdrv 0 sg13g2_buf_1
 
 * --------------------------------------------------------------------------
-* Analog core with the loop broken at the inverting input
+* Analog core with a series test source at the inverting input
 * --------------------------------------------------------------------------
-* The inductor closes the loop for the operating point and opens it for AC,
-* where the test signal drives vfb through the capacitor.
+* The source sits between vout and the M2 gate, so the gate still loads
+* vout. The gate is the high-impedance side, so v(vout) / v(vfb) is the
+* loop gain.
 xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 on on on off vout vfb vdd 0 ondac_core
 cload  vout 0 {cload}
-lbreak vout vfb 1g
-cinj   vfb inj 1
-vinj   inj 0 dc 0 ac 1
+vinj   vfb vout dc 0 ac 1
 
 .control
 foreach code 0 32 63

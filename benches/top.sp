@@ -67,7 +67,7 @@ xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
 cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
-.save v(vout) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.save v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .option klu
 .tran 1n {tstop}
 
@@ -76,6 +76,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata top.dat v(vout) v(ready) v(pd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+wrdata top.dat v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

@@ -71,9 +71,6 @@ s.append("* At 24 um the drop stays below 0.25 mV at every corner, and the open 
 s.append("* leaks well under a nanoampere at ff_hot. Junctions follow the kit's own")
 s.append("* geometry for four fingers.")
 s.append("xstop      top      en_str_b vref_hi  vdd  sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u")
-s.append(title("Tap wiring to the tree (estimate)"))
-for k in range(1, 64):
-    s.append(f"cwire{k:<3} t{k:<3} vss 2f")
 s.append("\n.ends ondac_string")
 (HERE / 'ondac_string.spice').write_text("\n".join(s) + "\n")
 
@@ -125,5 +122,8 @@ for lev in range(1, 6):
     for k in range(2 ** (6 - lev)):
         t.append(f"cwire{lev}_{k:<3} n{lev}_{k:<3} vss 1f")
 t.append(f"cwire_vsel  vsel     vss 2f")
+t.append(title("Tap wiring from the string (estimate)"))
+for k in range(1, 64):
+    t.append(f"cwire{k:<3} t{k:<3} vss 2f")
 t.append("\n.ends ondac_tree")
 (HERE / 'ondac_tree.spice').write_text("\n".join(t) + "\n")

@@ -51,6 +51,13 @@ xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 * Mirror gate hold
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* Amplifier node clamp
+* Holds the 450 fF node at vss in power-down. Left floating, it leaks up
+* toward vdd and the output switch dumps it into vout at en_buf while the
+* pull-down still holds vout. L of 0.5 um keeps its leakage into the node
+* small when released.
+xcln node en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * Local inverter
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvn en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u

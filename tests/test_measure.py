@@ -99,6 +99,7 @@ def synthetic_run(wakes):
     pd = np.full_like(time, VDD)
     ready = np.zeros_like(time)
     vout = np.zeros_like(time)
+    pull_dn = np.full_like(time, VDD)
     bits = [np.zeros_like(time) for _ in range(6)]
     for n, (code, settle, at_ready) in enumerate(wakes):
         start, stop = (n + 0.1) * 1000e-9, (n + 1.0) * 1000e-9
@@ -110,9 +111,10 @@ def synthetic_run(wakes):
         since = time[driven] - start
         vout[driven] = np.where(since < settle * 1e-9, target * since / (settle * 1e-9), target)
         ready[awake & (time >= start + at_ready * 1e-9)] = VDD
+        pull_dn[awake] = 0.0
         for bit in range(6):
             bits[bit][(time >= n * 1000e-9) & (time < stop)] = VDD * ((code >> bit) & 1)
-    table = {"time": time, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd}
+    table = {"time": time, "v(vout)": vout, "v(ready)": ready, "v(pd)": pd, measure.PULL_DN: pull_dn}
     table |= {f"v(d{bit})": bits[bit] for bit in range(6)}
     return table
 
@@ -145,6 +147,40 @@ def test_output_error_has_its_sign_removed_and_scale():
     table = synthetic_run([(21, 100, 200)])
     table["v(vout)"] = np.where(table["v(vout)"] > 0.1, table["v(vout)"] - 4e-3, table["v(vout)"])
     assert measure.top_figures(table, VDD, LO, HI)["err_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def held_run(spike_at_ns, release_ns):
+    """One wake-up at code 63 whose pull-down lets go release_ns after pd,
+    with a 0.7 V spike of 2 ns at spike_at_ns while it holds."""
+    table = synthetic_run([(63, 100, 250)])
+    time = table["time"]
+    start = 100e-9
+    since = time - start
+    late = since >= release_ns * 1e-9
+    table[measure.PULL_DN] = np.where((since >= 0) & ~late & (since < 900e-9), VDD, table[measure.PULL_DN])
+    table[measure.PULL_DN][(since >= release_ns * 1e-9) & (since < 900e-9)] = 0.0
+    vout = table["v(vout)"]
+    table["v(vout)"] = np.where(since < release_ns * 1e-9, np.where(since < 0, vout, 0.0), vout)
+    spike = (since >= spike_at_ns * 1e-9) & (since < (spike_at_ns + 2) * 1e-9)
+    table["v(vout)"][spike] = 0.7
+    return table
+
+
+def test_output_held_until_release():
+    figures = measure.top_figures(held_run(spike_at_ns=120, release_ns=60), VDD, LO, HI)
+    assert figures["held_mv"] < 1
+
+
+def test_spike_before_release_is_caught():
+    figures = measure.top_figures(held_run(spike_at_ns=30, release_ns=60), VDD, LO, HI)
+    assert figures["held_mv"] == pytest.approx(700, abs=1)
+
+
+def test_pull_down_never_released_fails():
+    table = synthetic_run([(63, 100, 250)])
+    table[measure.PULL_DN][:] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(table, VDD, LO, HI)
 
 
 def test_ready_missing_in_a_window_fails():
