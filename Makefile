@@ -53,7 +53,7 @@ $(LUT_STAMP): sizing/lut.py
 sizing: lut
 	$(PYTHON) sizing/size.py
 
-wakeup: seq
+wakeup: seq layout
 	signoff sim signoff/ondac.toml top --corner tt
 
 # --------------------------------------------------------------------------
@@ -73,9 +73,9 @@ pending:
 # --------------------------------------------------------------------------
 # Outside CI: shortest benches at the crossings of the ranges
 # --------------------------------------------------------------------------
-crossings: seq
+crossings: seq layout
 	for corner in ff_cold ff_hot_low fs_hot_low ss_cold_bcs ff_hot_wcs; do \
-	  signoff sim benches/crossings.toml stab inl --corner $$corner --samples 0 | tee build/crossings.$$corner.log; done
+	  signoff sim benches/crossings.toml stab inl wake --corner $$corner --samples 0 | tee build/crossings.$$corner.log; done
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ FINAL_WINDOW = 50e-9     # final value: mean of the window's last 50 ns
 WAKE_AFTER_READY = 500e-9   # for a wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
+PULSE = 50e-9            # code bench: a pulse this short and its return are one change
 CODES = 64
 PULL_DN = "v(xdut.pull_dn)"
 
@@ -151,25 +152,33 @@ def decode(time, bits, threshold):
     return codes
 
 
-def events(time, pd, codes, threshold):
+def events(time, pd, codes, threshold, glitch=GLITCH):
     """(time, kind) with kind 'wake', 'sleep' or 'code', in order."""
     found = [(t, "wake") for t in crossings(time, pd, threshold, rising=False)]
     found += [(t, "sleep") for t in crossings(time, pd, threshold, rising=True)]
     changes = np.nonzero(np.diff(codes))[0]
     last = -math.inf
     for i in changes:
-        if time[i + 1] - last > GLITCH:
+        if time[i + 1] - last > glitch:
             found.append((float(time[i + 1]), "code"))
         last = time[i + 1]
     return sorted(found)
 
 
-def top_figures(table, vdd, vref_lo, vref_hi):
+def ready_hold(time, vout, at_ready, stop, final):
+    """Largest |vout - final| from the last rise of ready to the window's end.
+    Samples before ready falls at a change are left out, as the change has
+    not reached it yet."""
+    inside = (time >= at_ready) & (time <= stop)
+    return max([abs(level_at(time, vout, at_ready) - final)] + list(np.abs(vout[inside] - final)))
+
+
+def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
     time, vout, ready, pd = table["time"], table["v(vout)"], table["v(ready)"], table["v(pd)"]
     threshold = vdd / 2
     codes = decode(time, [table[f"v(d{bit})"] for bit in range(6)], threshold)
     lsb = (vref_hi - vref_lo) / CODES
-    found = events(time, pd, codes, threshold)
+    found = events(time, pd, codes, threshold, glitch)
     if not any(kind == "wake" for _, kind in found):
         raise MeasureError("pd is never released")
 
@@ -183,7 +192,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         bounds.append((when, kind))
     bounds.append((float(time[-1]), "end"))
 
-    wakeups, leads, settles, errors, held = [], [], [], [], []
+    wakeups, leads, settles, errors, held, holds = [], [], [], [], [], []
     for (start, kind), (stop, _) in zip(bounds[:-1], bounds[1:]):
         if kind == "sleep":
             floor = window_mean(time, vout, stop - FINAL_WINDOW, stop)
@@ -198,6 +207,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         final = window_mean(time, vout, stop - FINAL_WINDOW, stop)
         settled = settle_time(time, vout, start, stop, final)
         leads.append(at_ready - settled)
+        holds.append(ready_hold(time, vout, at_ready, stop, final))
         errors.append(abs(final - (vref_lo + code * lsb)))
         if kind == "wake":
             wakeups.append(max(settled, at_ready) - start)
@@ -211,6 +221,7 @@ def top_figures(table, vdd, vref_lo, vref_hi):
         "ready_lead_ns": min(leads) * 1e9,
         "err_mv": max(errors) * 1e3,
         "held_mv": max(held) * 1e3,
+        "ready_hold_mv": max(holds) * 1e3,
         "windows": len(leads),
     }
 
@@ -252,13 +263,16 @@ def inl_levels(table):
 # Command line
 # --------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("top", "inl"):
-        raise MeasureError("usage: measure.py top|inl (reads $SIGNOFF_DIR)")
+    if len(argv) != 2 or argv[1] not in ("top", "wake", "code", "inl"):
+        raise MeasureError("usage: measure.py top|wake|code|inl (reads $SIGNOFF_DIR)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref_lo, vref_hi = parameter("vref_lo"), parameter("vref_hi")
-    if argv[1] == "top":
-        table = read_table(folder / "top.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
+    if argv[1] in ("top", "wake"):
+        table = read_table(folder / f"{argv[1]}.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
         figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi)
+    elif argv[1] == "code":
+        table = read_table(folder / "code.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
+        figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi, glitch=PULSE)
     else:
         table = read_table(folder / "inl.dat", ["code", "level"])
         figures = linearity(inl_levels(table), vref_lo, vref_hi)

@@ -11,14 +11,14 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 * Wake-ups at code 63 and code 32, each just after and just before a
 * rising clock edge, then code steps 0, 21, 42, 63 while awake, then pd.
 .param tclk = {1/fclk}
-.param tw1 = {8*tclk + 3n}    tp1 = {tw1 + 800n}
-.param tw2 = {39*tclk - 3n}   tp2 = {tw2 + 800n}
-.param tc0 = {tp2 + 100n}
-.param tw3 = {70*tclk + 3n}   tp3 = {tw3 + 650n}
-.param tw4 = {96*tclk - 3n}
-.param tc1 = {tw4 + 650n}     tc2 = {tc1 + 400n}
+.param tw1 = {4*tclk + 3n}    tp1 = {tw1 + 800n}
+.param tw2 = {32*tclk - 3n}   tp2 = {tw2 + 800n}
+.param tc0 = {tp2 + 50n}
+.param tw3 = {61*tclk + 3n}   tp3 = {tw3 + 450n}
+.param tw4 = {78*tclk - 3n}
+.param tc1 = {tw4 + 450n}     tc2 = {tc1 + 400n}
 .param tc3 = {tc2 + 400n}     tc4 = {tc3 + 400n}
-.param tp4 = {tc4 + 400n}     tstop = {tp4 + 200n}
+.param tp4 = {tc4 + 400n}     tstop = {tp4 + 120n}
 
 * --------------------------------------------------------------------------
 * Supplies, references and bias
@@ -76,6 +76,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+rusage trantime tranpoints traniter tranaccept tranrejected
 wrdata top.dat v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .endc
 .end

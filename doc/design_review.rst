@@ -126,3 +126,163 @@ plan, not results of a simulation run.
      - The power bench adds the magnitudes of the reference currents to the
        power-down figure.
      - power bench (``idd_powerdown``).
+
+2 Review of the first cut
+=========================
+
+The first cut was reviewed as a whole circuit at four corners. Each finding
+below is mended in the design or the benches, and the cover names the test or
+run that shows it. R17 is mended with the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A code change about 0.3 ns before a counting edge loads the code while
+       the count does not clear, so ready rises while vout still has to move
+       197 mV. A 10 ns pulse of d between edges while ready is high moves
+       vout by about 130 mV with ready high again.
+     - serious
+     - The tree takes a code register of latches. A change drops ready at
+       once, is sampled in the low phase, and loads only on an edge that
+       finds d equal to that sample a whole period later. The count clears
+       on that edge, and ready waits for the low phase of the gated clock.
+       The pin table gives the timing of d.
+     - Icarus cases 0.3 ns before and after the ready edge and pulses of
+       0.7, 10 and 30 ns while ready is high (``tests/seq``). Code bench on
+       the whole macro at tt (``code_ready_hold``,
+       ``code_ready_not_early``). Planted fault ``tree_on_pins``.
+   * - R13
+     - The stability bench broke the loop without the M2 gate on vout, so
+       the output switch pole came out 25 to 30 % high.
+     - moderate
+     - A series AC source between vout and the M2 gate.
+     - stab bench at every corner (``phase_margin``).
+   * - R14
+     - R3 named a transistor run that did not exist.
+     - minor
+     - The code bench is that run.
+     - code bench at tt.
+   * - R15
+     - The top transient stopped at ss_cold with 'timestep too small' on a
+       clock edge.
+     - serious
+     - The failure was traced to the kit cells' Newton iteration at a
+       switching input at ss_cold (doc/notes/top-run-time.md). The leaner
+       sequencer with the landed options runs to the end at all five
+       corners.
+     - top bench at every corner.
+   * - R16
+     - The top bench took 11 to 16 minutes a corner against a budget of 4.
+     - serious
+     - Sequencer cut from 13 flops to 5 flops and 12 latches, and the
+       timeline cut by 15 %. The budget is not met, because about four
+       fifths of the time points fall in the 2 ns after each clock edge
+       (doc/notes/top-run-time.md).
+     - run times in the README, from the CI run.
+   * - R17
+     - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at
+       ff_hot.
+     - moderate
+     - Later: the follower's lengths are chosen again with the model.
+     - Later: sizing table and the model's block runs.
+   * - R18
+     - vout jumps to 0.72 to 0.83 V for 2 ns at en_buf while the pull-down
+       holds it, because the amplifier node floats up in power-down.
+     - moderate
+     - An NMOS clamps the amplifier node to vss in power-down.
+     - top bench at every corner (``held_at_wake``, at most 50 mV).
+
+3 Review of the lean sequencer
+==============================
+
+The lean sequencer and the registered code were reviewed by a reviewer who
+read only the specification, the plan, ``rtl/ondac_seq.sv``,
+``ip/ondac.spice`` and ``ip/ondac_ota.spice``, and ran about 200 cases in
+Icarus Verilog with the kit's cell models, at zero delay and with four sets
+of gate delays of the reviewer's own estimate. The findings below were made
+on the version before the fixes in the table. The reviewer's timed benches
+were not rerun on the fixed version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - pd falls 0.1 to 0.8 ns before a rising edge while d has changed in
+       power-down. The held clock is low for less than a latch delay, so the
+       first load takes the old sample and is corrected three edges later.
+       Ready comes at 8 periods instead of 7 (about 252 ns).
+     - minor
+     - Not changed. The sample bank is now cleared by pd, and ready still
+       never rises on a code other than d. The wake-up row holds with margin.
+     - Listed here. The top bench wakes 3 ns before and after an edge only.
+   * - L2
+     - First power-up from an unknown state with pd released just before an
+       edge: the sample bank has no reset, pending takes an unknown and keeps
+       it in a timed simulation.
+     - minor
+     - The sample bank uses latches with reset, cleared by pd.
+     - ``test_cell_port_order_example``; the Icarus benches start from an
+       unknown state with pd high.
+   * - L3
+     - A change withdrawn 0.05 to 0.6 ns after an edge gives a ready pulse
+       of up to 0.7 ns.
+     - minor
+     - ready is gated with the inverted gated clock, so it rises only in the
+       low phase, after pending has settled.
+     - Zero-delay Icarus benches check the new ready timing; the pulse needs
+       gate delays to appear and was not rerun.
+   * - L4
+     - d changes within 0.5 ns before the edge on which the count reaches
+       DONE: ready is high for up to 0.85 ns with code not equal to d.
+     - minor
+     - Same fix as L3.
+     - As L3.
+   * - L5
+     - A reset pulse on the code bank alone while ready is high leaves ready
+       high on code 0.
+     - remark
+     - Not changed. pd pulses must last one clock period (pin table), and
+       the code bank shares the reset of the flops.
+     - Listed here.
+   * - L6
+     - Zero-width unknown on code at the first opening after power-up.
+     - remark
+     - Cleared by the fix of L2.
+     - As L2.
+   * - L7
+     - Yosys' own SystemVerilog reader rejects a cast in the RTL.
+     - remark
+     - The synthesis script uses read_slang.
+     - ``make seq``.
+   * - L8
+     - Between pd release and the first edge the tree follows d through both
+       open latch banks.
+     - remark
+     - Not changed. en_buf is off and pull_dn holds vout in that interval.
+     - top bench (``held_at_wake``).
+   * - L9
+     - Any pulse on d drops ready for the pulse width, although vout does not
+       move.
+     - remark
+     - Stated in the pin table.
+     - Icarus pulse cases.
+   * - L10
+     - A bench that sets pd high in its declaration leaves the flops unknown,
+       because the reset acts on its edge.
+     - remark
+     - The Icarus benches drive pd from an initial block. The transistor
+       benches start from a DC operating point with pd high.
+     - ``tests/seq``.

@@ -33,7 +33,7 @@ xtree vref_lo
 + d0 d1 d2 d3 d4 d5 vsel vdd vss ondac_tree
 
 * Follower: vfb is tied to vout outside, or broken open for loop gain
-xota  vsel vfb vout vbn en_buf vdd vss ondac_ota
+xota  vsel vfb vout vbn en_buf pull_dn vdd vss ondac_ota
 
 xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 .ends ondac_core
@@ -43,9 +43,11 @@ xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 * --------------------------------------------------------------------------
 .subckt ondac vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd vss
 
-xseq  clk pd d0 d1 d2 d3 d4 d5 en_bias en_str en_buf pull_dn ready vdd vss
-+ ondac_seq
+* The tree takes the registered code: it loads only on an edge that found
+* the pins equal over a whole period (rtl/ondac_seq.sv)
+xseq  clk pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
++ en_bias en_str en_buf pull_dn ready vdd vss ondac_seq
 
-xcore vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5
+xcore vref_hi vref_lo ibias code0 code1 code2 code3 code4 code5
 + en_bias en_str en_buf pull_dn vout vout vdd vss ondac_core
 .ends ondac

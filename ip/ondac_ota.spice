@@ -2,7 +2,7 @@
 * ondac_ota.spice    5T follower amplifier, NMOS input pair
 * ==========================================================================
 
-.subckt ondac_ota inp inn out vbn en_buf vdd vss
+.subckt ondac_ota inp inn out vbn en_buf pull_dn vdd vss
 
 * Input pair
 * W x L of 10.5 um2 holds the 3 sigma offset near 6 mV. L of 1.5 um is the
@@ -16,8 +16,14 @@ xm2 node inn tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14
 * margin of M1. At 8 uA and 105 C, VDsat4 sits near its weak-inversion floor,
 * and 52 um is the width that holds VSD4 - VDsat4 at 0.1 V at 1.14 V. L of
 * 0.5 um keeps the mirror pole above 3 f_u at this width.
-xm3 mir mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
-xm4 node mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+xm3 mir mir top vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+xm4 node mir top vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+
+* Mirror header
+* Stacks a second off device above M4 in power-down, where the floating node
+* would otherwise leak through the output switch into the pull-down. At 8 uA
+* it drops about 1 mV, small against the 0.1 V top margin of M4.
+xhd  top en_buf_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
 
 * Tail
 * Two units of the bias block's M6, so 2/5 of ibias (8 uA). The slew into
@@ -33,10 +39,11 @@ xc1 node vss cap_cmim w=17.3u l=17.3u
 * Output switch
 * In power-down vout is pulled to vss while vsel rests at vref_lo, so M4 at
 * VSG = 0 and a reverse-biased M2 would leak from vdd into the pull-down.
-* The switch opens both paths. It carries no DC current when closed, so it
-* costs no headroom and no offset, and with the load it makes a pole above
-* 1 GHz. The mirror gate is held at vdd (below) so that M3 and M4 are off.
-xsw  out en_buf_b node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The switch opens both paths. It closes when the pull-down lets go, one
+* clock period after en_buf, so the node has been cleared by then (below).
+* It carries no DC current when closed, so it costs no headroom and no
+* offset, and with the load it makes a pole above 1 GHz.
+xsw  out pull_dn node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Tail switch
 * With vsel at vref_lo in power-down, M1 follows it and holds the tail node
@@ -52,11 +59,14 @@ xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Amplifier node clamp
-* Holds the 450 fF node at vss in power-down. Left floating, it leaks up
-* toward vdd and the output switch dumps it into vout at en_buf while the
-* pull-down still holds vout. L of 0.5 um keeps its leakage into the node
-* small when released.
-xcln node en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* In power-down the 450 fF node floats up toward vdd. The clamp holds it at
+* vss from en_buf until the output switch closes, so the node is not dumped
+* into vout. It is off in power-down itself, because M1 at vsel = vref_lo
+* holds the tail near 0.62 V and a clamped node would draw 160 nA through M2
+* at ff_hot. The two devices clear 1.26 V in about 10 ns against the 8 uA
+* of M4, well inside the one clock period they get.
+xcl1 node en_buf clmid vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcl2 clmid pull_dn vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Local inverter
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -68,8 +78,12 @@ c_mir mir vss 2f
 * estimate
 c_tail tail vss 1f
 * estimate
+c_clmid clmid vss 0.5f
+* estimate
 c_node node vss 2f
 * estimate
 c_out out vss 2f
+* estimate
+c_top top vss 2f
 
 .ends ondac_ota

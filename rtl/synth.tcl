@@ -19,13 +19,14 @@ file mkdir $out
 
 # Read
 # The Liberty cells are read as black boxes first, so the instantiated
-# clock gate and OR survive as they are.
+# clock cells and latch banks survive as they are.
 read_liberty -lib $liberty
 read_slang $root/rtl/ondac_seq.sv --top ondac_seq
 hierarchy -check -top ondac_seq
 
 # Map
-synth -top ondac_seq -flatten
+# -nofsm keeps the count's Gray codes, which the output decodes rely on.
+synth -top ondac_seq -flatten -nofsm
 dfflibmap -liberty $liberty {*}$avoid
 
 # dfflibmap puts one inverter on the reset of every flop, merged here

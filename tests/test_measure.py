@@ -190,6 +190,44 @@ def test_ready_missing_in_a_window_fails():
         measure.top_figures(table, VDD, LO, HI)
 
 
+def pulse_run(moves_mv):
+    """One wake-up at code 21 settled by 250 ns, then a 10 ns pulse of the
+    pins to code 63 at 600 ns while ready is high. ready falls 1 ns after the pulse
+    and rises again 100 ns later; vout is moved by moves_mv for 20 ns at 640 ns."""
+    table = synthetic_run([(21, 200, 250)])
+    time = table["time"]
+    pulse = (time >= 600e-9) & (time < 610e-9)
+    for bit in range(6):
+        table[f"v(d{bit})"][pulse] = VDD
+    table["v(ready)"][(time >= 601e-9) & (time < 700e-9)] = 0.0
+    table["v(vout)"][(time >= 640e-9) & (time < 660e-9)] += moves_mv * 1e-3
+    return table
+
+
+def test_pulse_is_one_window_of_the_code_bench():
+    figures = measure.top_figures(pulse_run(0), VDD, LO, HI, glitch=measure.PULSE)
+    assert figures["windows"] == 2
+    assert figures["ready_hold_mv"] < 0.01
+    # Taken as two changes, the 10 ns window has no ready of its own.
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(pulse_run(0), VDD, LO, HI)
+
+
+def test_move_while_ready_low_is_not_held_against_it():
+    figures = measure.top_figures(pulse_run(5), VDD, LO, HI, glitch=measure.PULSE)
+    assert figures["ready_hold_mv"] < 0.01
+
+
+@pytest.mark.parametrize("at_ns", [620, 750])
+def test_move_while_ready_high_is_caught(at_ns):
+    table = pulse_run(0)
+    time = table["time"]
+    table["v(ready)"][(time >= 601e-9) & (time < 700e-9)] = VDD if at_ns < 700 else 0.0
+    table["v(vout)"][(time >= at_ns * 1e-9) & (time < (at_ns + 5) * 1e-9)] += 3e-3
+    figures = measure.top_figures(table, VDD, LO, HI, glitch=measure.PULSE)
+    assert figures["ready_hold_mv"] == pytest.approx(3.0, abs=0.05)
+
+
 # --------------------------------------------------------------------------
 # Linearity
 # --------------------------------------------------------------------------

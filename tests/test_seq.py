@@ -2,6 +2,7 @@
 # test_seq.py    Icarus and netlist tests of ondac_seq
 # ==========================================================================
 
+import importlib.util
 import json
 import os
 import re
@@ -21,9 +22,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" /
 CELL_MODELS = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_udp.v"]
 CELL_SPICE = KIT / "spice" / "sg13g2_stdcell.spice"
 
-PORTS = "clk pd d0 d1 d2 d3 d4 d5 en_bias en_str en_buf pull_dn ready vdd vss"
+PORTS = ("clk pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5 "
+         "en_bias en_str en_buf pull_dn ready vdd vss")
 SETTLE_DEFAULT = 5
-MIN_CHECKS = 200
+MIN_CHECKS = 1000
 
 
 def need(tool):
@@ -74,6 +76,56 @@ def kit_pin_orders():
         if len(fields) >= 2 and fields[0].lower() == ".subckt":
             orders[fields[1]] = fields[2:]
     return orders
+
+
+def writer():
+    spec = importlib.util.spec_from_file_location("spice_netlist", SPICE_WRITER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def kit_transistors():
+    """Number of MOS devices in every cell of the kit's SPICE netlist."""
+    counts = {}
+    cell = None
+    for line in CELL_SPICE.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            cell = fields[1]
+            counts[cell] = 0
+        elif fields[0].lower() == ".ends":
+            cell = None
+        elif cell and re.search(r"\bsg13_(lv|hv)_[np]mos\b", line):
+            counts[cell] += 1
+    return counts
+
+
+def avoided_cells():
+    found = re.search(r"foreach cell \{([^}]*)\}", SYNTH.read_text())
+    assert found, "no don't-use list in synth.tcl"
+    return set(found.group(1).split())
+
+
+def load_module(folder):
+    return json.loads((folder / "ondac_seq.json").read_text())["modules"]["ondac_seq"]
+
+
+def readers(module, bit):
+    """Input pins of cells that read a net bit."""
+    return [(name, pin) for name, cell in module["cells"].items()
+            for pin, bits in cell["connections"].items()
+            if bit in bits and cell["port_directions"][pin] == "input"]
+
+
+def driver(module, bit):
+    for name, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if bit in bits and cell["port_directions"][pin] == "output":
+                return name, cell
+    raise AssertionError(f"bit {bit} has no driver")
 
 
 # --------------------------------------------------------------------------
@@ -130,6 +182,55 @@ def test_verilog_netlist_holds_cells_only(netlist):
     assert "1'h" not in text and "1'b" not in text
     assert "sg13g2_lgcp_1 clock_gate" in text
     assert "sg13g2_or2_1 clock_hold" in text
+    assert "sg13g2_nor2_1 sample_gate" in text
+    assert "sg13g2_nor2_1 load_gate" in text
+
+
+def test_cells_from_kit(netlist):
+    """Every cell is a kit cell, and a don't-use cell only where it is placed by hand."""
+    module = load_module(netlist)
+    counts = kit_transistors()
+    avoided = avoided_cells()
+    for name, cell in module["cells"].items():
+        assert cell["type"] in counts, f"{name}: {cell['type']} is not a kit cell"
+        if cell["type"] in avoided:
+            assert (name, cell["type"]) == ("clock_gate", "sg13g2_lgcp_1"), name
+
+
+def test_cell_budget(netlist):
+    """Storage and clock cells of the lean sequencer, and the transistor count."""
+    module = load_module(netlist)
+    kinds = [cell["type"] for cell in module["cells"].values()]
+    assert kinds.count("sg13g2_dfrbpq_1") == 5
+    assert kinds.count("sg13g2_dlhq_1") == 0
+    assert kinds.count("sg13g2_dlhrq_1") == 12
+    assert kinds.count("sg13g2_lgcp_1") == 1
+    counts = kit_transistors()
+    lines = (netlist / "ondac_seq.spice").read_text().splitlines()
+    total = sum(counts[line.split()[-1]] for line in lines if line.startswith("X"))
+    assert total == sum(counts[kind] for kind in kinds)
+    assert total > 0
+
+
+def test_clock_reaches_one_cell(netlist):
+    """In power-down clk may reach one input of one static cell only."""
+    module = load_module(netlist)
+    clk = module["ports"]["clk"]["bits"][0]
+    assert readers(module, clk) == [("clock_hold", "A")]
+    pd = module["ports"]["pd"]["bits"][0]
+    assert ("clock_hold", "B") in readers(module, pd)
+
+
+def test_output_decodes_are_single_gates(netlist):
+    """en_buf and pull_dn come from flop outputs through one gate each."""
+    module = load_module(netlist)
+    flop_outputs = {cell["connections"]["Q"][0] for cell in module["cells"].values()
+                    if cell["type"] == "sg13g2_dfrbpq_1"}
+    for port in ("en_buf", "pull_dn"):
+        name, cell = driver(module, module["ports"][port]["bits"][0])
+        inputs = [bits[0] for pin, bits in cell["connections"].items()
+                  if cell["port_directions"][pin] == "input"]
+        assert inputs and set(inputs) <= flop_outputs, f"{port} from {name} ({cell['type']})"
 
 
 def test_spice_header(netlist):
@@ -147,6 +248,8 @@ def test_spice_port_order(netlist):
     lines = [line.split() for line in (netlist / "ondac_seq.spice").read_text().splitlines()
              if line.startswith("X")]
     assert len(lines) == len(module["cells"])
+    cells = {writer().spice_name(name): cell for name, cell in module["cells"].items()}
+    assert len(cells) == len(module["cells"])
 
     net_of_bit = {}
     for port, info in module["ports"].items():
@@ -154,7 +257,7 @@ def test_spice_port_order(netlist):
             net_of_bit[bit] = port + (str(index) if len(info["bits"]) > 1 else "")
 
     for fields in lines:
-        cell = module["cells"][fields[0][1:]]
+        cell = cells[fields[0][1:]]
         kind = fields[-1]
         nets = fields[1:-1]
         assert kind == cell["type"]
@@ -169,9 +272,14 @@ def test_spice_port_order(netlist):
     assert len(set(net_of_bit.values())) == len(net_of_bit)
 
 
-def test_dff_port_order_example(netlist):
+def test_cell_port_order_example(netlist):
     text = (netlist / "ondac_seq.spice").read_text()
     flops = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) vdd vss sg13g2_dfrbpq_1$", text, re.MULTILINE)
-    assert flops
-    assert {clock for _, clock, _, _ in flops} == {"gclk", "code_clk"}
-    assert any(q == "out_on" and d == "buf_on" for q, _, d, _ in flops)
+    assert len(flops) == 5
+    assert {clock for _, clock, _, _ in flops} == {"gclk"}
+    assert len({reset for _, _, _, reset in flops}) == 1
+    for index in range(6):
+        assert re.search(rf"^X\S+ sample_{index} d{index} sample_en {flops[0][3]} vdd vss "
+                         rf"sg13g2_dlhrq_1$", text, re.MULTILINE)
+        assert re.search(rf"^X\S+ code{index} sample_{index} load_en {flops[0][3]} vdd vss "
+                         rf"sg13g2_dlhrq_1$", text, re.MULTILINE)

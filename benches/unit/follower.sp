@@ -47,7 +47,7 @@ lbrk out inn 1T
 cbrk inn inj 1
 vinj inj 0 dc 0 ac 1
 
-xota  inp inn out vbn en_buf vdd 0 ondac_ota
+xota  inp inn out vbn en_buf pull_dn vdd 0 ondac_ota
 xbias ibias vbn out en_bias en_buf pull_dn vdd 0 ondac_bias
 cl out 0 {cload}
 

@@ -1,0 +1,78 @@
+ONDAC code bench: code changes at the edges of the load window
+* ==========================================================================
+* code.sp    code changes close to clock edges, whole macro
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+* --------------------------------------------------------------------------
+* Timeline
+* --------------------------------------------------------------------------
+* Wake-up at code 21, then code 42 arriving 0.3 ns before a rising clock
+* edge, a 10 ns pulse to code 63 between two edges while ready is high, and
+* code 0 arriving 0.3 ns after an edge. The pin ramps are 1 ns long and
+* start so that their midpoint sits at the stated time from the clock's.
+.param tclk = {1/fclk}
+.param tw   = {2*tclk + 3n}
+.param tbef = {14*tclk - 0.3n}
+.param tpul = {27*tclk + tclk/2}  tpend = {tpul + 10n}
+.param taft = {33*tclk + 0.3n}
+.param tstop = {taft + 400n}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias_m vdrv bench_ibias
+vib    ibias_m ibias 0
+
+* --------------------------------------------------------------------------
+* Clock, power-down and code through kit buffers
+* --------------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+1n} 0)
+* codes 21, 42, 63 (pulse), 42, 0
+vd0    d0_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+1n} 0 {tpul} 0 {tpul+1n} {vdd}
++                  {tpend} {vdd} {tpend+1n} 0)
+vd1    d1_s  0 pwl(0 0 {tbef} 0 {tbef+1n} {vdd} {taft} {vdd} {taft+1n} 0)
+vd2    d2_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+1n} 0 {tpul} 0 {tpul+1n} {vdd}
++                  {tpend} {vdd} {tpend+1n} 0)
+vd3    d3_s  0 pwl(0 0 {tbef} 0 {tbef+1n} {vdd} {taft} {vdd} {taft+1n} 0)
+vd4    d4_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+1n} 0 {tpul} 0 {tpul+1n} {vdd}
++                  {tpend} {vdd} {tpend+1n} 0)
+vd5    d5_s  0 pwl(0 0 {tbef} 0 {tbef+1n} {vdd} {taft} {vdd} {taft+1n} 0)
+
+xbclk  clk clk_s vdrv 0 sg13g2_buf_1
+xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
+xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
+xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
+xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
+xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
+xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Macro and its loads
+* --------------------------------------------------------------------------
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
+cload  vout 0 {cload}
+xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
+
+.save v(vout) v(ready) v(pd) v(clk) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.option klu
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+rusage trantime tranpoints traniter tranaccept tranrejected
+wrdata code.dat v(vout) v(ready) v(pd) v(clk) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.endc
+.end

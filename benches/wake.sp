@@ -1,0 +1,69 @@
+ONDAC wake bench: one wake-up of the whole macro at code 63
+* ==========================================================================
+* wake.sp    shortest whole-macro wake-up, code 63
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+* --------------------------------------------------------------------------
+* Timeline
+* --------------------------------------------------------------------------
+* One wake-up at code 63 just after a rising clock edge, then pd.
+.param tclk = {1/fclk}
+.param tw1 = {4*tclk + 3n}    tp1 = {tw1 + 800n}
+.param tstop = {tp1 + 120n}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias_m vdrv bench_ibias
+vib    ibias_m ibias 0
+
+* --------------------------------------------------------------------------
+* Clock, power-down and code through kit buffers
+* --------------------------------------------------------------------------
+vclk   clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+1n} 0 {tp1} 0 {tp1+1n} {vdd})
+* code 63
+vd0    d0_s  0 {vdd}
+vd1    d1_s  0 {vdd}
+vd2    d2_s  0 {vdd}
+vd3    d3_s  0 {vdd}
+vd4    d4_s  0 {vdd}
+vd5    d5_s  0 {vdd}
+
+xbclk  clk clk_s vdrv 0 sg13g2_buf_1
+xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
+xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
+xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
+xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
+xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
+xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
+xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+
+* --------------------------------------------------------------------------
+* Macro and its loads
+* --------------------------------------------------------------------------
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
+cload  vout 0 {cload}
+xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
+
+.save v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.option klu
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+rusage trantime tranpoints traniter tranaccept tranrejected
+wrdata wake.dat v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+.endc
+.end

@@ -1,31 +1,79 @@
 # Run time and time-step failures of the whole-circuit bench
 
+## 1 First cut
+
 The first top run at tt took 18.5 minutes. With a larger print step it
 stopped with 'timestep too small' at the vref_hi node about 90 ns after the
-first pd release (reltol 1e-3 and 3e-4). After the follower took its output
-and tail switches, the same failure came back at three of five corners in a
-CI run, and again at three corners with abstol at 1e-11. It moved in time
-with every change of options (gmin of 1e-10, rshunt, trapezoidal
-integration, 100 fF on the reference pins, abstol of 1e-11).
+first pd release. The print step then went to 1 ns, and the options to gear,
+reltol 1e-4, abstol 1e-10 A, vntol 1e-5 V and trtol 1 for every bench, with
+KLU for the top and power decks. With these options the CI run of the first
+cut took 11 to 16 minutes a corner and stopped at ss_cold at 3.65 us, on a
+clock edge. That run did not record time points or iterations.
 
-Cause: the bench's maximum step was its 0.1 ns print step, which forced 64,000
-time points through about 900 PSP transistors at about 40 ms a point. Every
-collapse of the time step fell 0.3 to 0.45 ns after an edge of the bench
-clock, rising or falling, while the node named in the message was always the
-first node of the bench. The standard cells switch there, and their inner
-nodes that no device drives (a node of each flop sat at 1.33 V, above the
-supply) are where the iteration is hardest. This was inferred from the runs
-and not traced inside the models.
+## 2 Cause of the stops
 
-Fix: the print step went to 1 ns, and the step control was tightened with
-trtol = 1 while the tolerances went to abstol = 1e-10 A and vntol = 1e-5 V
-(reltol 1e-4, gear), for every bench. Two short runs that had failed at a
-clock edge at 0.28 us and 0.34 us (tt and ss_hot) then passed 1.2 us with
-either change alone. The top and power decks use KLU, which cut a further 20 %
-of the time, and the timeline was shortened to the windows that the
-measurement needs.
+The stop was bisected at ss_cold with the options of the kit notes that
+failed fastest (reltol 1e-3, abstol 1e-10, vntol 1e-5). The analog core alone
+with bench-driven enables ran through (5,624 points, 21,312 iterations). The
+sequencer alone with its drivers stopped at 0.375 us. One sg13g2_dfrbpq_1
+toggling through an inverter, clocked through sg13g2_buf_1, is enough: it
+stopped at 0.50 us with the time step at 6.25e-21 s, naming the buffer's inner
+node. Every stop of that small deck, 0.3 ns into a rising clock edge, came
+while the buffer's first stage began to switch. It also stopped with a 1 kOhm
+source in place of the buffer, then naming the flop's clock pin.
 
-Open: with these options the CI run still stopped at ss_cold, at 3.65 us on
-the code change from 32 to 0, while tt, ss_hot, fs_cold and ff_hot ran to the
-end. The three rows of the top bench are open at that corner until the
-convergence is mended.
+The iteration does not converge even at a step of 1e-20 s, where every
+capacitor dominates its node. A step that small cannot fail from truncation,
+so the failure lies in the iteration at that bias of the kit's PSP transistors
+at ss and -40 C, and not in the bench or in the sequencer's logic. Which
+term of the model is at fault was not found. Gate resistance (rgo of 10 Ohm in
+a scratch copy of the model card) made no difference.
+
+On the small deck, pass or fail followed the clock phase and each option
+rather than any trend. The table gives the runs of the 5 us deck (time
+points, iterations, result).
+
+| options (gear, abstol 1e-10 unless given)        | clock delay 0       | clock delay 0.137 ns | other delays     |
+|---------------------------------------------------|---------------------|----------------------|------------------|
+| reltol 1e-3, vntol 1e-5                           | 729, 16,964, 0.50 us | not run              |                  |
+| reltol 1e-3, vntol 1e-6                           | 6,769, 65,003, pass | 292, 7,332, 0.19 us  |                  |
+| reltol 1e-3, vntol 1e-5, chgtol 1e-15             | 16,655, 95,766, pass | 16,650, 95,964, pass |                  |
+| reltol 1e-3, vntol 1e-5, chgtol 1e-16             | 23,727, 207,960, 4.41 us | 2,623, 24,490, 0.48 us |              |
+| reltol 1e-3, vntol 1e-5, abstol 1e-8              | 463, 10,972, 0.31 us | 5,737, 113,040, 4.24 us |              |
+| reltol 3e-4, vntol 1e-5, trtol 1                  | 13,708, 115,442, 2.78 us | 24,760, 101,478, pass |              |
+| reltol 1e-4, vntol 1e-5, trtol 2                  | 28,439, 109,669, pass | 7,162, 57,120, 1.25 us | 0.3 ns: pass   |
+| reltol 1e-4, vntol 1e-5, trtol 1 (as landed)      | 35,384, 127,689, pass | not run              |                  |
+| as landed, clock as a smooth tanh of a sine       | 8,507, 77,116, 1.12 us | 7,420, 68,820, 0.98 us |              |
+
+On the whole circuit at ss_cold, the same options as the fastest row stopped
+at 1.23 us (2,408 points, 28,976 iterations), and with chgtol 1e-15 added and
+the smooth clock at 0.28 us. With chgtol 1e-15 alone the run passed 2.2 us
+after 30 minutes and was stopped, slower than the landed options.
+
+## 3 Fix and cost
+
+No option set was found that is both robust and fast, so the landed options
+stay. The sequencer was made leaner (doc/notes/seq-lean-register.md) and the
+timeline was cut from 5.45 us to 4.60 us by shorter power-down gaps and
+shorter windows at code 32, keeping the four wake-ups and the code steps.
+With these, the top bench ran to the end at all five corners. The table gives
+the ngspice figures of those runs, on this machine with 8 cores and 8 to 12
+runs at a time.
+
+| corner  | timeline | sequencer          | time points | iterations | transient time (s) |
+|---------|----------|--------------------|------------:|-----------:|-------------------:|
+| tt      | 5.45 us  | lean, before review | 51,235     | 168,864    | 1,062              |
+| ss_cold | 5.45 us  | lean, before review | 53,176     | 178,925    | 1,121              |
+| tt      | 4.60 us  | lean                | 46,819     | 155,154    |   933              |
+| ss_cold | 4.60 us  | lean                | 48,463     | 164,785    |   989              |
+| ss_hot  | 4.60 us  | lean                | 45,089     | 150,397    |   882              |
+| fs_cold | 4.60 us  | lean                | 48,677     | 162,332    |   955              |
+| ff_hot  | 4.60 us  | lean                | 45,479     | 150,210    |   916              |
+
+The budget of 4 minutes a corner is not met. About four fifths of the time
+points fall within 2 ns after a clock edge (tt, 5.45 us: 54 % of the steps
+are under 10 ps), because every edge switches the clock gate and the bench
+buffer, and the landed tolerances resolve each edge with about 100 points. A
+ramp of 0.2 ns instead of 1 ns on the bench clock changed the wake bench at
+tt by 4 % (8,745 against 9,116 points). The options that resolve an edge
+with a fifth of the points are the ones that stop at ss_cold.
