@@ -174,9 +174,9 @@ run that shows it. R17 is mended with the model, which is not built yet.
        clock edge.
      - serious
      - The failure was traced to the kit cells' Newton iteration at a
-       switching input at ss_cold (doc/notes/top-run-time.md). The leaner
-       sequencer with the landed options runs to the end at all five
-       corners.
+       switching input at ss_cold (doc/notes/top-run-time.md). No robust
+       fast option set was found. With vntol at 1e-6 the top bench runs to
+       the end at all five corners.
      - top bench at every corner.
    * - R16
      - The top bench took 11 to 16 minutes a corner against a budget of 4.
@@ -196,8 +196,12 @@ run that shows it. R17 is mended with the model, which is not built yet.
      - vout jumps to 0.72 to 0.83 V for 2 ns at en_buf while the pull-down
        holds it, because the amplifier node floats up in power-down.
      - moderate
-     - An NMOS clamps the amplifier node to vss in power-down.
-     - top bench at every corner (``held_at_wake``, at most 50 mV).
+     - The node is held at vdd in power-down, two NMOS in series clamp it
+       to vss from en_buf until the pull-down lets go, and the output switch
+       closes only then. A clamp through all of power-down drew 160 nA
+       through M2 at ff_hot (doc/notes/amplifier-node-spike.md).
+     - top bench at every corner (``held_at_wake``, at most 50 mV); power
+       bench at ff_hot (``idd_powerdown``).
 
 3 Review of the lean sequencer
 ==============================

@@ -16,14 +16,8 @@ xm2 node inn tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14
 * margin of M1. At 8 uA and 105 C, VDsat4 sits near its weak-inversion floor,
 * and 52 um is the width that holds VSD4 - VDsat4 at 0.1 V at 1.14 V. L of
 * 0.5 um keeps the mirror pole above 3 f_u at this width.
-xm3 mir mir top vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
-xm4 node mir top vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
-
-* Mirror header
-* Stacks a second off device above M4 in power-down, where the floating node
-* would otherwise leak through the output switch into the pull-down. At 8 uA
-* it drops about 1 mV, small against the 0.1 V top margin of M4.
-xhd  top en_buf_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u
+xm3 mir mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+xm4 node mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
 
 * Tail
 * Two units of the bias block's M6, so 2/5 of ibias (8 uA). The slew into
@@ -42,8 +36,9 @@ xc1 node vss cap_cmim w=17.3u l=17.3u
 * The switch opens both paths. It closes when the pull-down lets go, one
 * clock period after en_buf, so the node has been cleared by then (below).
 * It carries no DC current when closed, so it costs no headroom and no
-* offset, and with the load it makes a pole above 1 GHz.
-xsw  out pull_dn node vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* offset, and with the load it makes a pole near 1 GHz. L of 0.18 um leaks
+* less than 0.13 um across the open switch in power-down.
+xsw  out pull_dn node vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Tail switch
 * With vsel at vref_lo in power-down, M1 follows it and holds the tail node
@@ -58,15 +53,17 @@ xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 * Mirror gate hold
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Amplifier node clamp
-* In power-down the 450 fF node floats up toward vdd. The clamp holds it at
-* vss from en_buf until the output switch closes, so the node is not dumped
-* into vout. It is off in power-down itself, because M1 at vsel = vref_lo
-* holds the tail near 0.62 V and a clamped node would draw 160 nA through M2
-* at ff_hot. The two devices clear 1.26 V in about 10 ns against the 8 uA
-* of M4, well inside the one clock period they get.
-xcl1 node en_buf clmid vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcl2 clmid pull_dn vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Amplifier node hold and clamp
+* In power-down the node is held at vdd, where M4 sees no drain voltage and
+* M2 is off by 0.62 V. A node left floating there stopped the operating point
+* at ss_cold, and a node held at vss drew 160 nA through M2 at ff_hot,
+* because M1 at vsel = vref_lo holds the tail near 0.62 V. From en_buf until
+* the pull-down lets go, one clock period, the clamp pulls the node to vss
+* against the 8 uA of M4, in about 10 ns at ss_cold, so the node is not
+* dumped into vout when the output switch closes.
+xpn  node en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcl1 node en_buf clmid vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcl2 clmid pull_dn vss vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Local inverter
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -83,7 +80,5 @@ c_clmid clmid vss 0.5f
 c_node node vss 2f
 * estimate
 c_out out vss 2f
-* estimate
-c_top top vss 2f
 
 .ends ondac_ota

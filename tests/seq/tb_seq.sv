@@ -188,16 +188,21 @@ module tb_seq;
     end
   endtask
 
+  // edges of a wake-up, numbered from pd release
+  task automatic follow_wake(input string label, input int first, input int last);
+    for (int e = first; e <= last; e++) begin
+      next_edge();
+      expect_out($sformatf("%s: edge %0d", label, e), awake(e, READY));
+      expect_code($sformatf("%s: edge %0d", label, e), d);
+    end
+  endtask
+
   // release pd now and check every output up to a given edge
   task automatic wake(input int edges, input string label);
     pd = 1'b0;
     #0.1;
     expect_out({label, ": at release"}, awake(0, READY));
-    for (int e = 1; e <= edges; e++) begin
-      next_edge();
-      expect_out($sformatf("%s: edge %0d", label, e), awake(e, READY));
-      expect_code($sformatf("%s: edge %0d", label, e), d);
-    end
+    follow_wake(label, 1, edges);
   endtask
 
   // no gated edge over a given number of clock cycles
@@ -251,6 +256,18 @@ module tb_seq;
     wake(READY + 1, {label, ": restart"});
   endtask
 
+  // edges after a change during a wake-up, up to the edge after ready
+  task automatic follow_wake_change(input string label, input int change_edge,
+                                    input int ready_edge, input int old_code,
+                                    input int new_code);
+    for (int e = change_edge + 1; e <= ready_edge + 1; e++) begin
+      next_edge();
+      expect_out($sformatf("%s: edge %0d", label, e), awake(e, ready_edge));
+      expect_code($sformatf("%s: edge %0d", label, e),
+                  e > change_edge + LOAD ? new_code : old_code);
+    end
+  endtask
+
   // code change after a given edge while ready is low
   task automatic change_before_ready(input int change_edge, input int value);
     string label;
@@ -263,12 +280,7 @@ module tb_seq;
     wake(change_edge, label);
     #4.0;
     d = 6'(value);
-    for (int e = change_edge + 1; e <= ready_edge + 1; e++) begin
-      next_edge();
-      expect_out($sformatf("%s: edge %0d", label, e), awake(e, ready_edge));
-      expect_code($sformatf("%s: edge %0d", label, e),
-                  e > change_edge + LOAD ? value : old_code);
-    end
+    follow_wake_change(label, change_edge, ready_edge, old_code, value);
   endtask
 
   // code change a given time before (negative) or after the edge on which
@@ -297,12 +309,7 @@ module tb_seq;
       #(1.0 - offset - 0.1);
       expect_code({label, ": ready edge"}, CODE_A);
     end
-    for (int e = change_edge + 1; e <= ready_edge + 1; e++) begin
-      next_edge();
-      expect_out($sformatf("%s: edge %0d", label, e), awake(e, ready_edge));
-      expect_code($sformatf("%s: edge %0d", label, e),
-                  e > change_edge + LOAD ? CODE_Z : CODE_A);
-    end
+    follow_wake_change(label, change_edge, ready_edge, CODE_A, CODE_Z);
     expect_gate_closed(2, {label, ": after"});
   endtask
 
@@ -338,16 +345,22 @@ module tb_seq;
     expect_code({label, ": end"}, CODE_A);
   endtask
 
-  // new code, then a pulse of a third value across the arming edge
-  task automatic pulse_while_armed;
-    string label;
-    label = "pulse across the arming edge";
+  // settle at CODE_A, then change to CODE_B 5 ns after an edge and wait for
+  // the edge that catches it
+  task automatic change_after_ready(input string label);
     settle_at(CODE_A, {label, ": settle"});
     @(posedge clk);
     #5.0;
     d = 6'(CODE_B);
     next_edge();
     expect_out({label, ": caught"}, 5'b11100);
+  endtask
+
+  // new code, then a pulse of a third value across the arming edge
+  task automatic pulse_while_armed;
+    string label;
+    label = "pulse across the arming edge";
+    change_after_ready(label);
     #(T - 6.0);
     d = 6'(CODE_C);
     #10.0;
@@ -361,11 +374,7 @@ module tb_seq;
   task automatic change_withdrawn;
     string label;
     label = "change withdrawn before arming";
-    settle_at(CODE_A, {label, ": settle"});
-    @(posedge clk);
-    #5.0;
-    d = 6'(CODE_B);
-    next_edge();
+    change_after_ready(label);
     #(T - 3.0);
     d = 6'(CODE_A);
     // armed with CODE_A on edge 2, confirmed on edge 3: the old code is
@@ -395,11 +404,7 @@ module tb_seq;
     expect_code({label, ": held"}, step == 0 ? (level ? 0 : CODE_C) : CODE_C);
     expect_edges({label, ": held"}, gclk_edges - edges_before, 0);
     running = 1'b1;
-    for (int e = step + 1; e <= READY + 1; e++) begin
-      next_edge();
-      expect_out($sformatf("%s: edge %0d", label, e), awake(e, READY));
-      expect_code($sformatf("%s: edge %0d", label, e), CODE_C);
-    end
+    follow_wake(label, step + 1, READY + 1);
   endtask
 
   // clock held, or pd pulsed, a given number of edges after a change at ready

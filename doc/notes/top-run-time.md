@@ -52,23 +52,34 @@ after 30 minutes and was stopped, slower than the landed options.
 
 ## 3 Fix and cost
 
-No option set was found that is both robust and fast, so the landed options
-stay. The sequencer was made leaner (doc/notes/seq-lean-register.md) and the
-timeline was cut from 5.45 us to 4.60 us by shorter power-down gaps and
-shorter windows at code 32, keeping the four wake-ups and the code steps.
-With these, the top bench ran to the end at all five corners. The table gives
-the ngspice figures of those runs, on this machine with 8 cores and 8 to 12
-runs at a time.
+No option set was found that is both robust and fast. The sequencer was made
+leaner (doc/notes/seq-lean-register.md) and the timeline was cut from
+5.45 us to 4.60 us by shorter power-down gaps and shorter windows at code 32,
+keeping the four wake-ups and the code steps. With the landed options the
+top bench then ran to the end at all five corners (first and second groups of
+the table below, on this machine with 8 cores and 8 to 12 runs at a time).
 
-| corner  | timeline | sequencer          | time points | iterations | transient time (s) |
-|---------|----------|--------------------|------------:|-----------:|-------------------:|
-| tt      | 5.45 us  | lean, before review | 51,235     | 168,864    | 1,062              |
-| ss_cold | 5.45 us  | lean, before review | 53,176     | 178,925    | 1,121              |
-| tt      | 4.60 us  | lean                | 46,819     | 155,154    |   933              |
-| ss_cold | 4.60 us  | lean                | 48,463     | 164,785    |   989              |
-| ss_hot  | 4.60 us  | lean                | 45,089     | 150,397    |   882              |
-| fs_cold | 4.60 us  | lean                | 48,677     | 162,332    |   955              |
-| ff_hot  | 4.60 us  | lean                | 45,479     | 150,210    |   916              |
+The follower's power-down change (doc/notes/amplifier-node-spike.md) moved
+the stop back: ss_cold stopped at 0.219 us, 0.38 ns after a rising clock
+edge, at exactly the same time with abstol 1e-11 and without KLU. On that
+deck, trtol 2 stopped at 3.41 us and rshunt 1e12 at 3.69 us, while vntol
+1e-6 (the ngspice default, in place of 1e-5) ran to the end. Runs with gmin
+1e-11, chgtol 1e-15 and reltol 5e-5 were slower and were stopped by hand
+before the end. vntol went to 1e-6 for every bench of the macro.
+
+| corner  | timeline | follower, vntol          | time points | iterations | transient time (s) |
+|---------|----------|--------------------------|------------:|-----------:|-------------------:|
+| tt      | 5.45 us  | first clamp, 1e-5        | 51,235      | 168,864    | 1,062              |
+| ss_cold | 5.45 us  | first clamp, 1e-5        | 53,176      | 178,925    | 1,121              |
+| tt      | 4.60 us  | first clamp, 1e-5        | 46,819      | 155,154    |   933              |
+| ss_cold | 4.60 us  | first clamp, 1e-5        | 48,463      | 164,785    |   989              |
+| ss_hot  | 4.60 us  | first clamp, 1e-5        | 45,089      | 150,397    |   882              |
+| fs_cold | 4.60 us  | first clamp, 1e-5        | 48,677      | 162,332    |   955              |
+| ff_hot  | 4.60 us  | first clamp, 1e-5        | 45,479      | 150,210    |   916              |
+| ss_cold | 4.60 us  | clamp window, 1e-5       | 2,123       | 16,628     | stopped at 0.219 us |
+| ss_cold | 4.60 us  | clamp window, 1e-6       | 48,301      | 168,900    | 2,416 (10 runs at a time) |
+
+The final CI run's figures are in the README.
 
 The budget of 4 minutes a corner is not met. About four fifths of the time
 points fall within 2 ns after a clock edge (tt, 5.45 us: 54 % of the steps
