@@ -9,7 +9,9 @@ The shortest bench of each block was run once at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` (configuration
 ``benches/crossings.toml``, no mismatch samples). The blocks are the kit's
 transistors from the schematics, with the extracted string. The crossings are
-the ones below.
+the ones below. The figures are from the second run, made after the
+follower's last power-down change and with the final options (vntol 1e-6).
+A first run on the earlier follower had also met every row.
 
 ===========  =======  ======  =======  ==========  ====================================
 crossing     process  vdd     temp     passives    purpose
@@ -34,17 +36,17 @@ of its own. Its figures are held here to the limits of the top bench's rows.
 crossing     PM (deg)   A0 (dB)    INL       min step   wake-up    ready      held
                                    (LSB)     (LSB)      (ns)       lead (ns)  (mV)
 ===========  =========  =========  ========  =========  =========  =========  ========
-ff_cold      81.0       27.4       0.071     0.946      231.7      128.5      24.0
-ff_hot_low   84.0       24.3       0.114     0.923      231.7      118.6      23.4
-fs_hot_low   84.1       24.3       0.127     0.923      231.8      110.2      23.0
-ss_cold_bcs  78.5       27.1       0.094     0.936      231.9      118.4      20.8
-ff_hot_wcs   84.7       24.9       0.103     0.939      231.7      107.2      25.0
+ff_cold      80.9       27.4       0.071     0.946      231.7      107.2      33.5
+ff_hot_low   83.9       24.2       0.114     0.923      231.7      97.0       27.8
+fs_hot_low   84.0       24.3       0.127     0.923      231.8      89.0       30.3
+ss_cold_bcs  78.7       27.1       0.094     0.936      231.9      101.3      23.8
+ff_hot_wcs   84.7       24.8       0.103     0.939      231.7      84.1       32.5
 ===========  =========  =========  ========  =========  =========  =========  ========
 
 Every block works at every crossing, and every figure meets the limit of its
 row (phase margin at least 60 degrees, INL at most 1 LSB, smallest step above
 0, wake-up at most 1000 ns, ready lead at least 0, held output at most 50 mV).
 No case was added to the project's configuration, because none missed. The
-largest offset at code 0 is 16.5 mV at ff_hot_wcs and the gain error reaches
+largest offset at code 0 is 16.3 mV at ff_hot_wcs and the gain error reaches
 -6.9 % at ff_hot_low, both from the follower's A0 of 24 to 28 dB (design
 review R17, mended with the model).

@@ -79,7 +79,10 @@ before the end. vntol went to 1e-6 for every bench of the macro.
 | ss_cold | 4.60 us  | clamp window, 1e-5       | 2,123       | 16,628     | stopped at 0.219 us |
 | ss_cold | 4.60 us  | clamp window, 1e-6       | 48,301      | 168,900    | 2,416 (10 runs at a time) |
 
-The final CI run's figures are in the README.
+In the final CI run (8 cores, five top runs beside the other benches) the
+top bench took 744.8 s at tt (46,907 points, 159,954 iterations), 785.7 s at
+ss_cold (48,301, 168,900), 735.2 s at ss_hot (44,976, 154,852), 785.9 s at
+fs_cold (48,553, 167,205) and 728.1 s at ff_hot (45,369, 154,585).
 
 The budget of 4 minutes a corner is not met. About four fifths of the time
 points fall within 2 ns after a clock edge (tt, 5.45 us: 54 % of the steps
