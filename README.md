@@ -75,8 +75,10 @@ ready rises at the falling edge after the seventh.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ondac.toml` in the final CI
-run of this design (`.ci/run` on a fresh clone, 35.5 minutes on 8 cores).
+The figures below come from `signoff run signoff/ondac.toml` in a CI run of
+this design (`.ci/run` on a fresh clone, 35.5 minutes on 8 cores). A second
+CI run, after changes to the documents only, gave the same verdicts in 37.6
+minutes.
 Every figure is from the kit's transistors with the string's extracted layout
 and the schematic netlists of the other blocks, with estimated wire loads, so
 the sign-off labels them "schematic". The worst value over the five locked
@@ -112,7 +114,7 @@ The power-down current meets its limit by only 2 %. The sequencer alone
 draws about 0.88 uA of it (doc/notes/powerdown-current.md). The top bench
 took 12 to 13 minutes a corner (728 s at ff_hot to 786 s at fs_cold, about
 45,000 to 48,600 time points), against a budget of 4 minutes, and the whole of
-CI took 35.5 minutes against 25. The cause is in doc/notes/top-run-time.md.
+CI took 35.5 to 37.6 minutes against 25. The cause is in doc/notes/top-run-time.md.
 The model, the sequencer's model bench and reset test, and the flow are not
 built yet, and their rows are open in `signoff/pending`, so the macro's
 sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
