@@ -11,9 +11,10 @@ it.
 
 First fix: an NMOS with its gate on en_buf_b clamped the node to vss for the
 whole of power-down. The top bench then held vout below 26 mV from pd release
-until the pull-down let go, at all five corners. The power bench at ff_hot,
+until the pull-down let go, at all five corners (first sign-off run of the
+lean sequencer, extracted string, other blocks from their schematics). The power bench at ff_hot,
 however, gave 1.134 uA against the 1 uA limit. An operating point of the power
-deck with a 0 V source in series with the clamp showed 165 nA into it. M1,
+deck (schematic, extracted string) with a 0 V source in series with the clamp showed 165 nA into it. M1,
 with its gate at vsel = vref_lo, holds the tail near 0.62 V in power-down,
 and a node held at vss let M2 conduct from the tail into the clamp.
 
@@ -21,8 +22,8 @@ Second fix: two NMOS in series, gated by en_buf and pull_dn, clamp the node
 only from the first gated edge until the pull-down lets go, one clock period,
 and the output switch closes with the pull-down's release instead of with
 en_buf. A first version left the node floating in power-down. The top bench
-then stopped in its operating point at ss_cold and with 'timestep too small'
-at 1.16 us at tt, and a PMOS header above the mirror, tried for the leakage
+of a CI run then stopped in its operating point at ss_cold and with
+'timestep too small' at 1.16 us at tt, and a PMOS header above the mirror, tried for the leakage
 of the floating node, made no difference to either. The node is now held at
 vdd in power-down by a small PMOS, where M4 has no drain voltage and M2 is off
 by 0.62 V, and the header is gone. The clamp (two devices of W 2 um, L
