@@ -59,7 +59,7 @@ xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u p
 * at ss_cold, and a node held at vss drew 160 nA through M2 at ff_hot,
 * because M1 at vsel = vref_lo holds the tail near 0.62 V. From en_buf until
 * the pull-down lets go, one clock period, the clamp pulls the node to vss
-* against the 8 uA of M4, in about 10 ns at ss_cold, so the node is not
+* against the 8 uA of M4, in about 10 ns at ss_cold by hand estimate, so the node is not
 * dumped into vout when the output switch closes.
 xpn  node en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcl1 node en_buf clmid vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -27,6 +27,6 @@ of a CI run then stopped in its operating point at ss_cold and with
 of the floating node, made no difference to either. The node is now held at
 vdd in power-down by a small PMOS, where M4 has no drain voltage and M2 is off
 by 0.62 V, and the header is gone. The clamp (two devices of W 2 um, L
-0.25 um) clears the node in about 10 ns at ss_cold against the 8 uA of M4.
+0.25 um) clears the node in about 10 ns at ss_cold against the 8 uA of M4, by a hand estimate; the held figures of the top bench in the README show that it is cleared in time.
 The row `held_at_wake` holds `top.held_mv` below 50 mV at every corner, and
 the figures are in the README.
