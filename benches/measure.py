@@ -267,12 +267,10 @@ def main(argv):
         raise MeasureError("usage: measure.py top|wake|code|inl (reads $SIGNOFF_DIR)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref_lo, vref_hi = parameter("vref_lo"), parameter("vref_hi")
-    if argv[1] in ("top", "wake"):
+    if argv[1] in ("top", "wake", "code"):
         table = read_table(folder / f"{argv[1]}.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
-        figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi)
-    elif argv[1] == "code":
-        table = read_table(folder / "code.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
-        figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi, glitch=PULSE)
+        glitch = PULSE if argv[1] == "code" else GLITCH
+        figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi, glitch)
     else:
         table = read_table(folder / "inl.dat", ["code", "level"])
         figures = linearity(inl_levels(table), vref_lo, vref_hi)
