@@ -132,7 +132,9 @@ plan, not results of a simulation run.
 
 The first cut was reviewed as a whole circuit at four corners. Each finding
 below is mended in the design or the benches, and the cover names the test or
-run that shows it. R17 is mended with the model, which is not built yet.
+run that shows it. R17 is mended with the model, which is not built yet. The
+figures in the failing cases come from that review, on the CI run of the
+first cut (schematic netlists, string not yet drawn).
 
 .. list-table::
    :header-rows: 1

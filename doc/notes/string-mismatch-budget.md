@@ -3,7 +3,8 @@
 The plan's error budget gave the string's random mismatch 0.3 LSB of endpoint
 INL at 3 sigma, for a unit sigma of 4 %. The drawn string's own bench
 (`benches/string.sp`, extracted layout, 30 mismatch samples) gave a worst
-sample of 0.562 LSB at ss_cold, far over that share.
+sample of 0.562 LSB at ss_cold (the CI runs of the string configuration),
+far over that share.
 
 Cause: the share was too small for the unit, not the layout. The endpoint INL
 of a string of 64 units is a random walk tied down at both ends, whose sigma
