@@ -28,8 +28,8 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock, power-down and code through kit buffers
 * --------------------------------------------------------------------------
-vclk   clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+1n} 0 {tp1} 0 {tp1+1n} {vdd})
+vclk   clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd})
 * code 63
 vd0    d0_s  0 {vdd}
 vd1    d1_s  0 {vdd}
@@ -55,7 +55,10 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-.option klu
+* Fast pin ramps put a breakpoint where the clock buffer switches, and
+* with them the run holds at every corner with reltol 1e-3 and the default
+* trtol, at a quarter of the time points of reltol 1e-4 and trtol 1.
+.option klu reltol=1e-3 trtol=7
 .tran 1n {tstop}
 
 .control

@@ -91,3 +91,69 @@ buffer, and the landed tolerances resolve each edge with about 100 points. A
 ramp of 0.2 ns instead of 1 ns on the bench clock changed the wake bench at
 tt by 4 % (8,745 against 9,116 points). The options that resolve an edge
 with a fifth of the points are the ones that stop at ss_cold.
+
+## 4 Pin ramps and the second fix
+
+The stops of section 2 all came 0.3 to 0.45 ns into a 1 ns ramp of a bench
+source, when the first stage of the kit buffer behind it began to switch.
+The pulse source puts a breakpoint at the start of the ramp, after which the
+step restarts at a tenth of the ramp and doubles, so by the time the buffer
+switched the step had grown to tens of picoseconds. With a 50 ps ramp the
+switching falls inside the restarted step. In a copy of the ngspice sources
+(dctran.c, niiter.c and osdiload.c, which may differ from the installed
+ngspice 45), a rejected step restarts from the last Newton iterate, and the
+OSDI devices are evaluated at that iterate. That fits the failure persisting
+down to a step of 1e-20 s once the first iteration had failed, but it was
+not traced in a debugger.
+
+Every pin source of the top, code, wake and power benches now ramps in
+50 ps (clock, pd and code). Runs of the top bench on this machine, one
+ngspice thread each and five or six at a time:
+
+| pin ramps | options (gear, abstol 1e-10, vntol 1e-6)  | corner  | time points | iterations | result |
+|-----------|-------------------------------------------|---------|------------:|-----------:|--------|
+| 1 ns      | reltol 1e-3, itl4 100                     | ss_cold | | | stopped at 0.141 us |
+| 1 ns      | reltol 1e-3, itl4 100                     | tt      | | | stopped at 0.188 us |
+| 1 ns      | reltol 1e-4, itl4 100                     | ss_cold | | | stopped at 0.219 us |
+| 50 ps     | reltol 1e-4, trtol 1 (as landed)          | ss_cold | 48,301 | 168,900 | ran, 1,170 s |
+| 50 ps     | reltol 1e-4                               | ss_cold | 24,055 | 85,459 | ran, 572 s |
+| 50 ps     | reltol 1e-3                               | ss_cold | 11,645 | 44,082 | ran, 308 s |
+| 50 ps     | reltol 1e-3                               | tt      | 12,043 | 43,816 | ran, 300 s |
+| 50 ps     | reltol 1e-3, vntol 1e-5                   | ss_cold | 11,651 | 43,369 | ran, 311 s |
+| 50 ps     | reltol 1e-3, max step 4 ns                | ss_cold | | | stopped at 1.063 us |
+| 50 ps     | reltol 1e-3, max step 2 ns                | ss_cold | 9,643 | 40,294 | ran, 287 s |
+
+itl4 made no difference. A stopped run spent 1,313 iterations on its last
+time point over all its cut steps, so the iteration fails at every step size
+once it has failed at the first. On the first 1.2 us at ss_cold, reltol 2e-3 and chgtol
+1e-13 stopped again, and trtol 15 (-7 % iterations) and a 100 ps clock ramp
+(-4 %) gained little. Matrix load, that is the evaluation of about 930 PSP
+transistors, takes 90 % of the time (65 of 73 s in that run).
+
+The top, code and wake decks set reltol 1e-3 with the default trtol of 7 on
+their own; every other bench keeps the configuration's reltol 1e-4 and trtol 1.
+The figures moved by less than the tolerance that they are judged against.
+At ss_cold, reltol 1e-3 against 1e-4 with trtol 1 gave settling 146.4
+against 145.9 ns, a ready lead of 85.6 against 86.0 ns, the same final error
+(8.859 mV) and a hold figure of 0.0127 against 0.0126 mV. The held figure is
+the height of a spike of about 2 ns and moves most (24.8 against 28.2 mV, limit
+50 mV). The timeline was also cut from 4.60 to 4.31 us: the first release
+after two periods in place of four, code-63 windows of 770 ns (ready comes at
+most 232 ns after release, and the final value needs 500 ns after ready),
+code-32 windows of 400 ns, and 60 ns after the last pd.
+
+With all of this the top bench ran at every corner (five top runs and the
+code bench at a time, schematic blocks with the extracted string):
+
+| corner  | time points | iterations | transient time (s) |
+|---------|------------:|-----------:|-------------------:|
+| tt      | 11,402 | 41,951 | 230.5 |
+| ss_cold | 11,017 | 42,229 | 228.9 |
+| ss_hot  | 11,145 | 41,425 | 218.8 |
+| fs_cold | 11,283 | 41,327 | 230.8 |
+| ff_hot  | 11,032 | 40,527 | 217.4 |
+
+The code bench at tt took 76.7 s (3,851 points, 14,396 iterations). The
+iteration cost of this machine was 5.2 to 7.0 ms, against 4.7 ms in the
+previous CI run, so the same deck can take a third longer from one machine to
+the next. The times of the final CI run are in the README.
