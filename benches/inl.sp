@@ -19,15 +19,19 @@ xib    ibias vdrv bench_ibias
 * --------------------------------------------------------------------------
 * Code sweep and static enables through kit buffers
 * --------------------------------------------------------------------------
-* The swept source holds the code; each bit source picks its bit out of it.
-vcode  code 0 0
-.func bit(n) {floor(floor(v(code) + 0.5) / 2**n) - 2*floor(floor(v(code) + 0.5) / 2**(n+1))}
-bd0    d0_s 0 v = {vdd} * bit(0)
-bd1    d1_s 0 v = {vdd} * bit(1)
-bd2    d2_s 0 v = {vdd} * bit(2)
-bd3    d3_s 0 v = {vdd} * bit(3)
-bd4    d4_s 0 v = {vdd} * bit(4)
-bd5    d5_s 0 v = {vdd} * bit(5)
+* The swept index steps through the codes in Gray order, so one bit changes
+* a step. A binary count needed more than twice the Newton iterations, and
+* gmin stepping at a third of its steps.
+vindex index 0 0
+.func bit(n)  {floor(floor(v(index) + 0.5) / 2**n) - 2*floor(floor(v(index) + 0.5) / 2**(n+1))}
+.func gray(n) {bit(n) + bit(n+1) - 2*bit(n)*bit(n+1)}
+bcode  code 0 v = {gray(0) + 2*gray(1) + 4*gray(2) + 8*gray(3) + 16*gray(4) + 32*gray(5)}
+bd0    d0_s 0 v = {vdd} * gray(0)
+bd1    d1_s 0 v = {vdd} * gray(1)
+bd2    d2_s 0 v = {vdd} * gray(2)
+bd3    d3_s 0 v = {vdd} * gray(3)
+bd4    d4_s 0 v = {vdd} * gray(4)
+bd5    d5_s 0 v = {vdd} * gray(5)
 xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
 xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
 xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
@@ -48,7 +52,7 @@ cload  vout 0 {cload}
 
 * Tight tolerances: a step is 3.125 mV, and the default reltol leaves 0.8 mV.
 .option reltol=1e-6 vntol=1e-8
-.dc vcode 0 63 1
+.dc vindex 0 63 1
 
 .control
 set wr_singlescale

@@ -176,17 +176,19 @@ first cut (schematic netlists, string not yet drawn).
        clock edge.
      - serious
      - The failure was traced to the kit cells' Newton iteration at a
-       switching input at ss_cold (doc/notes/top-run-time.md). No robust
-       fast option set was found. With vntol at 1e-6 the top bench runs to
-       the end at all five corners.
+       switching input at ss_cold (doc/notes/top-run-time.md). Every stop
+       began when a kit buffer driven by a 1 ns bench ramp started to switch
+       with a step grown since the ramp's breakpoint. The bench pins now ramp
+       in 50 ps, and the top bench runs to the end at all five corners, also
+       with reltol 1e-3.
      - top bench at every corner.
    * - R16
      - The top bench took 11 to 16 minutes a corner against a budget of 4.
      - serious
      - Sequencer cut from 13 flops to 5 flops and 12 latches, and the
-       timeline cut by 15 %. The budget is not met, because about four
-       fifths of the time points fall in the 2 ns after each clock edge
-       (doc/notes/top-run-time.md).
+       timeline cut by 21 % in all. With 50 ps pin ramps the whole-macro
+       decks run at reltol 1e-3 and the default trtol, with a quarter of the
+       time points (doc/notes/top-run-time.md).
      - run times in the README, from the CI run.
    * - R17
      - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at

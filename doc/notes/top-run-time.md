@@ -157,3 +157,26 @@ The code bench at tt took 76.7 s (3,851 points, 14,396 iterations). The
 iteration cost of this machine was 5.2 to 7.0 ms, against 4.7 ms in the
 previous CI run, so the same deck can take a third longer from one machine to
 the next. The times of the final CI run are in the README.
+
+## 5 CI time and the inl sweep
+
+With the top bench at under 4 minutes, a CI run of that change on a fresh
+clone took 31.1 minutes. The inl bench was the longest part: its 155 runs
+(five corners, each nominal and 30 mismatch samples) kept the workers busy
+for 25 minutes, and the other benches started only after it. Each run took
+about 17,500 Newton iterations for 64 operating points, with gmin stepping
+at 23 of them, because the binary count changes up to six bits at once and
+every changed bit switches a buffer, a select inverter and half of a tree
+level.
+
+The sweep now steps through the codes in Gray order, so one bit changes a
+step. On the same sample at tt it took 6,966 iterations with gmin stepping
+at 9 steps, and every level agreed with the binary sweep within 0.3 uV.
+Shunts of 1 GOhm or 10 GOhm on every node (rshunt) did not reduce the
+iterations and moved vout by 4.1 and 0.41 mV, and reltol 1e-5 in place of
+1e-6 saved nothing, so neither was kept.
+
+The power bench stays at the configuration's reltol 1e-4 and trtol 1 (3.5
+minutes). With the top bench's options it ran in a third of the time, but its
+power-down average moved by 0.15 % at ff_hot and by 2 nA at tt, which is
+too much beside the 2 % margin of that row.
