@@ -15,7 +15,7 @@ import numpy as np
 
 BAND = 1.6e-3            # settling band, half an LSB
 FINAL_WINDOW = 50e-9     # final value: mean of the window's last 50 ns
-WAKE_AFTER_READY = 500e-9   # for a wake-up at code 63
+WAKE_AFTER_READY = 500e-9   # for one wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 PULSE = 50e-9            # code bench: a pulse this short and its return are one change
@@ -192,7 +192,7 @@ def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
         bounds.append((when, kind))
     bounds.append((float(time[-1]), "end"))
 
-    wakeups, leads, settles, errors, held, holds = [], [], [], [], [], []
+    errors, windows = [], []
     for (start, kind), (stop, _) in zip(bounds[:-1], bounds[1:]):
         if kind == "sleep":
             floor = window_mean(time, vout, stop - FINAL_WINDOW, stop)
@@ -200,15 +200,28 @@ def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
             continue
         code = int(codes[np.searchsorted(time, stop) - 1])
         at_ready = ready_time(time, ready, start, stop, threshold)
-        needed = WAKE_AFTER_READY if kind == "wake" and code == CODES - 1 else STEP_AFTER_READY
-        if stop - at_ready < needed:
+        if stop - at_ready < STEP_AFTER_READY:
             raise MeasureError(f"the window at {start:.4g} s ends {(stop - at_ready) * 1e9:.0f} ns after ready, "
-                               f"less than {needed * 1e9:.0f} ns")
-        final = window_mean(time, vout, stop - FINAL_WINDOW, stop)
+                               f"less than {STEP_AFTER_READY * 1e9:.0f} ns")
+        windows.append((start, stop, kind, code, at_ready))
+
+    # Every wake-up at code 63 settles to the level of the first one that
+    # lasts WAKE_AFTER_READY after ready, so a slow tail cannot pass.
+    full_scale = [w for w in windows if w[2] == "wake" and w[3] == CODES - 1]
+    if full_scale:
+        long = [(start, stop) for start, stop, _, _, at_ready in full_scale if stop - at_ready >= WAKE_AFTER_READY]
+        if not long:
+            raise MeasureError(f"no wake-up at code {CODES - 1} lasts {WAKE_AFTER_READY * 1e9:.0f} ns after ready")
+        full_scale_level = window_mean(time, vout, long[0][1] - FINAL_WINDOW, long[0][1])
+
+    wakeups, leads, settles, held, holds = [], [], [], [], []
+    for start, stop, kind, code, at_ready in windows:
+        tail = window_mean(time, vout, stop - FINAL_WINDOW, stop)
+        final = full_scale_level if kind == "wake" and code == CODES - 1 else tail
         settled = settle_time(time, vout, start, stop, final)
         leads.append(at_ready - settled)
         holds.append(ready_hold(time, vout, at_ready, stop, final))
-        errors.append(abs(final - (vref_lo + code * lsb)))
+        errors.append(abs(tail - (vref_lo + code * lsb)))
         if kind == "wake":
             wakeups.append(max(settled, at_ready) - start)
             settles.append(settled - start)

@@ -26,14 +26,10 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock running throughout, pd released once, code 32
 * --------------------------------------------------------------------------
-vclk   clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {twake} {vdd} {twake+50p} 0)
-vd5    d5_s  0 {vdd}
-vd0    d0_s  0 0
-xbclk  clk clk_s vdrv 0 sg13g2_buf_1
-xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
-xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
-xbd0   dlo d0_s  vdrv 0 sg13g2_buf_1
+vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
+vpd    pd    0 pwl(0 {vdd} {twake} {vdd} {twake+50p} 0)
+vd5    d5    0 {vdd}
+vd0    dlo   0 0
 
 * --------------------------------------------------------------------------
 * Macro and its loads

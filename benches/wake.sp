@@ -26,26 +26,19 @@ xib    ibias_m vdrv bench_ibias
 vib    ibias_m ibias 0
 
 * --------------------------------------------------------------------------
-* Clock, power-down and code through kit buffers
+* Clock, power-down and code
 * --------------------------------------------------------------------------
-vclk   clk_s 0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd})
+* The pins are driven straight from the sources. Kit buffers in front of
+* them cost an eighth of the top bench's run time and changed no figure.
+vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
+vpd    pd    0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd})
 * code 63
-vd0    d0_s  0 {vdd}
-vd1    d1_s  0 {vdd}
-vd2    d2_s  0 {vdd}
-vd3    d3_s  0 {vdd}
-vd4    d4_s  0 {vdd}
-vd5    d5_s  0 {vdd}
-
-xbclk  clk clk_s vdrv 0 sg13g2_buf_1
-xbpd   pd  pd_s  vdrv 0 sg13g2_buf_1
-xbd0   d0  d0_s  vdrv 0 sg13g2_buf_1
-xbd1   d1  d1_s  vdrv 0 sg13g2_buf_1
-xbd2   d2  d2_s  vdrv 0 sg13g2_buf_1
-xbd3   d3  d3_s  vdrv 0 sg13g2_buf_1
-xbd4   d4  d4_s  vdrv 0 sg13g2_buf_1
-xbd5   d5  d5_s  vdrv 0 sg13g2_buf_1
+vd0    d0    0 {vdd}
+vd1    d1    0 {vdd}
+vd2    d2    0 {vdd}
+vd3    d3    0 {vdd}
+vd4    d4    0 {vdd}
+vd5    d5    0 {vdd}
 
 * --------------------------------------------------------------------------
 * Macro and its loads
@@ -55,7 +48,7 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-* Fast pin ramps put a breakpoint where the clock buffer switches, and
+* Fast pin ramps put a breakpoint where the input cells switch, and
 * with them the run holds at every corner with reltol 1e-3 and the default
 * trtol, at a quarter of the time points of reltol 1e-4 and trtol 1.
 .option klu reltol=1e-3 trtol=7

@@ -93,8 +93,11 @@ def test_missing_ready_fails():
 # --------------------------------------------------------------------------
 # Whole-circuit run
 # --------------------------------------------------------------------------
-def synthetic_run(wakes):
-    """wakes: (code, settle_ns, ready_ns) for each pd release, 1 us apart."""
+def synthetic_run(wakes, awake_ns=None, offsets_mv=None):
+    """wakes: (code, settle_ns, ready_ns) for each pd release, 1 us apart;
+    each awake for awake_ns (default 900 ns) and settling offset by offsets_mv."""
+    awake_ns = awake_ns or [900] * len(wakes)
+    offsets_mv = offsets_mv or [0] * len(wakes)
     time = np.arange(0, (len(wakes) + 1) * 1000e-9, 0.1e-9)
     pd = np.full_like(time, VDD)
     ready = np.zeros_like(time)
@@ -102,10 +105,11 @@ def synthetic_run(wakes):
     pull_dn = np.full_like(time, VDD)
     bits = [np.zeros_like(time) for _ in range(6)]
     for n, (code, settle, at_ready) in enumerate(wakes):
-        start, stop = (n + 0.1) * 1000e-9, (n + 1.0) * 1000e-9
+        start = (n + 0.1) * 1000e-9
+        stop = (n + 0.1 + awake_ns[n] / 1000) * 1000e-9
         awake = (time >= start) & (time < stop)
         pd[awake] = 0.0
-        target = LO + code * LSB
+        target = LO + code * LSB + offsets_mv[n] * 1e-3
         # Linear rise that reaches the target at settle_ns, pulled down 5 ns after pd.
         driven = (time >= start) & (time < stop + 5e-9)
         since = time[driven] - start
@@ -128,6 +132,28 @@ def test_top_figures_known():
     assert figures["wakeup_ns"] == pytest.approx(250, abs=0.3)
     assert figures["ready_lead_ns"] == pytest.approx(250 - settle, abs=0.3)
     assert figures["err_mv"] < 0.01
+
+
+def test_short_full_scale_wake_is_held_to_the_long_one():
+    # The second wake-up ends 150 ns after ready and settles 1 mV off the
+    # first one's level: it passes, with 1 mV more error and hold.
+    table = synthetic_run([(63, 200, 250), (63, 200, 250)], awake_ns=[900, 400], offsets_mv=[0, 1])
+    figures = measure.top_figures(table, VDD, LO, HI)
+    assert figures["err_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ready_hold_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_short_full_scale_wake_off_the_long_level_fails():
+    table = synthetic_run([(63, 200, 250), (63, 200, 250)], awake_ns=[900, 400], offsets_mv=[0, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.top_figures(table, VDD, LO, HI)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_full_scale_wakes_all_short_fail(order):
+    table = synthetic_run([(63, 200, 250), (63, 200, 250)], awake_ns=[700, 400][::order])
+    with pytest.raises(measure.MeasureError, match="lasts 500 ns"):
+        measure.top_figures(table, VDD, LO, HI)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -180,3 +180,34 @@ The power bench stays at the configuration's reltol 1e-4 and trtol 1 (3.5
 minutes). With the top bench's options it ran in a third of the time, but its
 power-down average moved by 0.15 % at ff_hot and by 2 nA at tt, which is
 too much beside the 2 % margin of that row.
+
+## 6 Pin drivers and the second full-scale window
+
+In that CI run the top bench took 248 to 269 s a corner, over the budget,
+with the same iterations as before (40,500 to 42,200). Beside the Gray-order
+inl runs an iteration cost 6.0 to 6.4 ms, against 5.2 ms in the run before.
+Two further option sets failed on the whole deck: reltol 1e-3 with trtol 15
+and a 2 ns maximum step stopped at ss_cold (2.38 us) and ss_hot (0.84 us),
+and at tt, fs_cold and ff_hot it miscounted clock edges (a wake-up of
+237.9 ns, and windows that ended too early after ready).
+
+Two changes to the bench itself gave the margin:
+
+- The pins are driven straight from the 50 ps sources, without the kit
+  buffers in front of them. Each clock edge then switches only the macro's
+  own input cells. At every corner this cut the iterations by 13 % (34,294
+  to 37,066 at 4.31 us), and no figure moved by more than 0.01 ns or 0.01 mV
+  except the spike of the held figure.
+- Only the first wake-up at code 63 lasts 500 ns after ready. The second is
+  judged against that window's final value and lasts 400 ns, like the
+  code-32 ones. The timeline is 3.93 us.
+
+Both together, five top runs, the code bench and the power bench at a time:
+
+| corner  | time points | iterations | transient time (s) |
+|---------|------------:|-----------:|-------------------:|
+| tt      | 9,524  | 34,333 | 207.8 |
+| ss_cold | 9,207  | 33,430 | 190.2 |
+| ss_hot  | 9,009  | 32,004 | 190.1 |
+| fs_cold | 9,577  | 34,512 | 204.2 |
+| ff_hot  | 9,462  | 34,004 | 206.1 |
