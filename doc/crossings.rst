@@ -9,9 +9,10 @@ The shortest bench of each block was run once at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` (configuration
 ``benches/crossings.toml``, no mismatch samples). The blocks are the kit's
 transistors from the schematics, with the extracted string. The crossings are
-the ones below. The figures are from the second run, made after the
-follower's last power-down change and with the final options (vntol 1e-6).
-A first run on the earlier follower had also met every row.
+the ones below. The figures are from the third run, made with the wake
+bench as it stands (pins driven straight from 50 ps sources, reltol 1e-3).
+Two earlier runs, on the earlier follower and with 1 ns pin ramps through
+kit buffers, had also met every row.
 
 ===========  =======  ======  =======  ==========  ====================================
 crossing     process  vdd     temp     passives    purpose
@@ -36,11 +37,11 @@ of its own. Its figures are held here to the limits of the top bench's rows.
 crossing     PM (deg)   A0 (dB)    INL       min step   wake-up    ready      held
                                    (LSB)     (LSB)      (ns)       lead (ns)  (mV)
 ===========  =========  =========  ========  =========  =========  =========  ========
-ff_cold      80.9       27.4       0.071     0.946      231.7      107.2      33.5
-ff_hot_low   83.9       24.2       0.114     0.923      231.7      97.0       27.8
-fs_hot_low   84.0       24.3       0.127     0.923      231.8      89.0       30.3
-ss_cold_bcs  78.7       27.1       0.094     0.936      231.9      101.3      23.8
-ff_hot_wcs   84.7       24.8       0.103     0.939      231.7      84.1       32.5
+ff_cold      80.9       27.4       0.071     0.946      231.7      107.4      28.1
+ff_hot_low   83.9       24.2       0.114     0.923      231.8      97.1       22.0
+fs_hot_low   84.0       24.3       0.127     0.923      231.9      89.0       12.5
+ss_cold_bcs  78.7       27.1       0.094     0.936      231.9      101.4      8.0
+ff_hot_wcs   84.7       24.8       0.103     0.939      231.7      84.2       13.1
 ===========  =========  =========  ========  =========  =========  =========  ========
 
 Every block works at every crossing, and every figure meets the limit of its

@@ -186,9 +186,12 @@ first cut (schematic netlists, string not yet drawn).
      - The top bench took 11 to 16 minutes a corner against a budget of 4.
      - serious
      - Sequencer cut from 13 flops to 5 flops and 12 latches, and the
-       timeline cut by 21 % in all. With 50 ps pin ramps the whole-macro
+       timeline cut by 28 % in all. With 50 ps pin ramps the whole-macro
        decks run at reltol 1e-3 and the default trtol, with a quarter of the
-       time points (doc/notes/top-run-time.md).
+       time points, and the pins are driven without kit buffers
+       (doc/notes/top-run-time.md). In the CI run at f64d170 the top bench
+       took 210 to 250 s a corner, so the 240 s budget is still missed at
+       ss_hot and stays open.
      - run times in the README, from the CI run.
    * - R17
      - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at

@@ -76,9 +76,8 @@ ready rises at the falling edge after the seventh.
 ## 3 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
-this design (`.ci/run` on a fresh clone, 35.5 minutes on 8 cores). A second
-CI run, after changes to the documents only, gave the same verdicts in 37.6
-minutes.
+this design at commit f64d170 (`.ci/run` on a fresh clone, 22.5 minutes on 8
+cores).
 Every figure is from the kit's transistors with the string's extracted layout
 and the schematic netlists of the other blocks, with estimated wire loads, so
 the sign-off labels them "schematic". The worst value over the five locked
@@ -89,16 +88,16 @@ corners is given with the corner where it occurs.
 | wake-up from pd release at codes 63 and 32 | top | at most 1000 ns | 231.9 ns | ss_hot |
 | ready lead over settling | top | at least 0 ns | 78.5 ns | ss_hot |
 | whole-circuit error at the checkpoints | top | at most 30 mV | 17.0 mV (8.1 mV at tt) | ff_hot |
-| vout held from pd release to the pull-down's release (own row) | top | at most 50 mV | 32.8 mV | ff_hot |
+| vout held from pd release to the pull-down's release (own row) | top | at most 50 mV | 33.0 mV | ff_hot |
 | INL, endpoint fit | inl | at most 1 LSB | 0.128 LSB | ss_hot |
 | smallest step | inl | at least 0 LSB | 0.927 LSB | ss_hot |
 | DNL under mismatch, 30 samples | inl | at most 0.5 LSB | 0.197 LSB | ss_cold |
 | mid-code error with 3 sigma, 30 samples | inl | within 30 mV | 16.5 mV | ff_hot |
 | phase margin through string and tree | stab | at least 60 deg | 79.7 deg | fs_cold |
 | active supply current | power | at most 50 uA | 29.7 uA | tt |
-| power-down supply current | power | at most 1 uA | 0.978 uA | ff_hot |
+| power-down supply current | power | at most 1 uA | 0.979 uA | ff_hot |
 | reference current in power-down (own row) | power | at most 0.1 uA | 0.006 uA | ff_hot |
-| vout move while ready is high (own row) | code | at most 1.6 mV | 0.002 mV | tt |
+| vout move while ready is high (own row) | code | at most 1.6 mV | 0.001 mV | tt |
 | ready lead after each code change (own row) | code | at least 0 ns | 10.5 ns | tt |
 | stretch: wake-up within 300 ns | top | at most 300 ns | 231.9 ns | ss_hot |
 | stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | at most 600 uVrms | 235.3 uVrms | tt |
@@ -111,10 +110,17 @@ ff_hot), both on the extracted layout. The planted fault of each
 configuration was caught.
 
 The power-down current meets its limit by only 2 %. The sequencer alone
-draws about 0.88 uA of it (doc/notes/powerdown-current.md). The top bench
-took 12 to 13 minutes a corner (728 s at ff_hot to 786 s at fs_cold, about
-45,000 to 48,600 time points), against a budget of 4 minutes, and the whole of
-CI took 35.5 to 37.6 minutes against 25. The cause is in doc/notes/top-run-time.md.
+draws about 0.88 uA of it (doc/notes/powerdown-current.md).
+
+The whole of CI took 22.5 minutes, within its budget of 25. The top bench
+took 209.9 s (fs_cold), 216.8 s (ss_cold), 227.9 s (tt), 227.9 s (ff_hot) and
+250.0 s (ss_hot), with 32,000 to 34,500 Newton iterations and about 9,000 to
+9,600 time points a corner. Its budget of 4 minutes (240 s) was met at four
+corners and missed by 10 s at ss_hot. With the same iterations, an iteration
+cost 6.1 to 7.8 ms in that run, against 5.2 to 6.1 ms with fewer benches
+beside it, so the time a corner depends on the load more than on the deck.
+The miss is listed in `signoff/pending`, and the runs behind it are in
+doc/notes/top-run-time.md.
 The model, the sequencer's model bench and reset test, and the flow are not
 built yet, and their rows are open in `signoff/pending`, so the macro's
 sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.

@@ -211,3 +211,11 @@ Both together, five top runs, the code bench and the power bench at a time:
 | ss_hot  | 9,009  | 32,004 | 190.1 |
 | fs_cold | 9,577  | 34,512 | 204.2 |
 | ff_hot  | 9,462  | 34,004 | 206.1 |
+
+In the CI run of that change (commit f64d170, fresh clone, 22.5 minutes in
+all) the same iterations took 209.9 s at fs_cold, 216.8 s at ss_cold,
+227.9 s at tt and ff_hot, and 250.0 s at ss_hot, at 6.1 to 7.8 ms an
+iteration. The budget of 240 s is missed at ss_hot by 10 s, and stays listed
+in `signoff/pending`. A maximum step of 2 ns with the straight-driven pins
+stopped at tt, ss_cold and ff_hot, each exactly on a clock edge, so the
+remaining lever is the iteration count of the clock edges themselves.
