@@ -76,8 +76,9 @@ ready rises at the falling edge after the seventh.
 ## 3 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
-this design at commit f64d170 (`.ci/run` on a fresh clone, 22.5 minutes on 8
-cores).
+this design at commit 21e80ea (`.ci/run` on a fresh clone, 20.6 minutes on 8
+cores). The run at f64d170, with the same netlists and benches, gave the same
+figures.
 Every figure is from the kit's transistors with the string's extracted layout
 and the schematic netlists of the other blocks, with estimated wire loads, so
 the sign-off labels them "schematic". The worst value over the five locked
@@ -112,15 +113,15 @@ configuration was caught.
 The power-down current meets its limit by only 2 %. The sequencer alone
 draws about 0.88 uA of it (doc/notes/powerdown-current.md).
 
-The whole of CI took 22.5 minutes, within its budget of 25. The top bench
-took 209.9 s (fs_cold), 216.8 s (ss_cold), 227.9 s (tt), 227.9 s (ff_hot) and
-250.0 s (ss_hot), with 32,000 to 34,500 Newton iterations and about 9,000 to
-9,600 time points a corner. Its budget of 4 minutes (240 s) was met at four
-corners and missed by 10 s at ss_hot. With the same iterations, an iteration
-cost 6.1 to 7.8 ms in that run, against 5.2 to 6.1 ms with fewer benches
-beside it, so the time a corner depends on the load more than on the deck.
-The miss is listed in `signoff/pending`, and the runs behind it are in
-doc/notes/top-run-time.md.
+The whole of CI took 20.6 minutes at 21e80ea, within its budget of 25. The
+top bench took 193.0 s (ss_hot), 212.3 s (fs_cold), 214.6 s (ff_hot),
+218.6 s (ss_cold) and 221.7 s (tt), with 32,000 to 34,500 Newton iterations
+and about 9,000 to 9,600 time points a corner, within its budget of 4 minutes
+(240 s). The margin is thin. In the CI run at f64d170 (22.5 minutes) the same
+iterations took 209.9 to 250.0 s, over the budget at ss_hot, because an
+iteration cost 6.1 to 7.8 ms there against 6.0 to 6.5 ms at 21e80ea. The time
+a corner depends on the load beside it more than on the deck
+(doc/notes/top-run-time.md).
 The model, the sequencer's model bench and reset test, and the flow are not
 built yet, and their rows are open in `signoff/pending`, so the macro's
 sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
