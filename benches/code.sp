@@ -35,7 +35,8 @@ vib    ibias_m ibias 0
 * Clock, power-down and code
 * --------------------------------------------------------------------------
 * The pins are driven straight from the sources. Kit buffers in front of
-* them cost an eighth of the top bench's run time and changed no figure.
+* them cost an eighth of the top bench's run time, and only the height
+* of the held spike moved without them.
 vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
 vpd    pd    0 pwl(0 {vdd} {tw} {vdd} {tw+50p} 0)
 * codes 21, 42, 63 (pulse), 42, 0

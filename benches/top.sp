@@ -36,7 +36,8 @@ vib    ibias_m ibias 0
 * Clock, power-down and code
 * --------------------------------------------------------------------------
 * The pins are driven straight from the sources. Kit buffers in front of
-* them cost an eighth of the top bench's run time and changed no figure.
+* them cost an eighth of the top bench's run time, and only the height
+* of the held spike moved without them.
 vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
 vpd    pd    0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd}
 +                  {tw2} {vdd} {tw2+50p} 0 {tp2} 0 {tp2+50p} {vdd}

@@ -64,8 +64,8 @@ the stop back: ss_cold stopped at 0.219 us, 0.38 ns after a rising clock
 edge, at exactly the same time with abstol 1e-11 and without KLU. On that
 deck, trtol 2 stopped at 3.41 us and rshunt 1e12 at 3.69 us, while vntol
 1e-6 (the ngspice default, in place of 1e-5) ran to the end. Runs with gmin
-1e-11, chgtol 1e-15 and reltol 5e-5 were slower and were stopped by hand
-before the end. vntol went to 1e-6 for every bench of the macro.
+1e-11, chgtol 1e-15 and reltol 5e-5 were slower, and were ended
+early. vntol went to 1e-6 for every bench of the macro.
 
 | corner  | timeline | follower, vntol          | time points | iterations | transient time (s) |
 |---------|----------|--------------------------|------------:|-----------:|-------------------:|
@@ -107,8 +107,10 @@ down to a step of 1e-20 s once the first iteration had failed, but it was
 not traced in a debugger.
 
 Every pin source of the top, code, wake and power benches now ramps in
-50 ps (clock, pd and code). Runs of the top bench on this machine, one
-ngspice thread each and five or six at a time:
+50 ps (clock, pd and code). The runs below and the figures quoted in this
+section and the next two are `signoff sim` runs of the benches on this
+machine, on the schematic blocks with the extracted string, one ngspice thread
+each and five to seven at a time:
 
 | pin ramps | options (gear, abstol 1e-10, vntol 1e-6)  | corner  | time points | iterations | result |
 |-----------|-------------------------------------------|---------|------------:|-----------:|--------|
@@ -163,15 +165,16 @@ the next. The times of the final CI run are in the README.
 With the top bench at under 4 minutes, a CI run of that change on a fresh
 clone took 31.1 minutes. The inl bench was the longest part: its 155 runs
 (five corners, each nominal and 30 mismatch samples) kept the workers busy
-for 25 minutes, and the other benches started only after it. Each run took
-about 17,500 Newton iterations for 64 operating points, with gmin stepping
-at 23 of them, because the binary count changes up to six bits at once and
-every changed bit switches a buffer, a select inverter and half of a tree
-level.
+for 25 minutes, and the other benches started only after it. The deck of
+its first mismatch sample at tt (schematic blocks with the extracted string),
+run again in ngspice outside signoff, took 17,483 Newton iterations for 64
+operating points, with gmin stepping at 23 of them. The binary count changes
+up to six bits at once, and every changed bit switches a buffer, a select
+inverter and half of a tree level.
 
 The sweep now steps through the codes in Gray order, so one bit changes a
-step. On the same sample at tt it took 6,966 iterations with gmin stepping
-at 9 steps, and every level agreed with the binary sweep within 0.3 uV.
+step. On the same deck it took 6,966 iterations with gmin stepping at 9
+steps, and every level agreed with the binary sweep within 0.3 uV.
 Shunts of 1 GOhm or 10 GOhm on every node (rshunt) did not reduce the
 iterations and moved vout by 4.1 and 0.41 mV, and reltol 1e-5 in place of
 1e-6 saved nothing, so neither was kept.
@@ -202,7 +205,8 @@ Two changes to the bench itself gave the margin:
   judged against that window's final value and lasts 400 ns, like the
   code-32 ones. The timeline is 3.93 us.
 
-Both together, five top runs, the code bench and the power bench at a time:
+Both together, five top runs, the code bench and the power bench at a time
+(`signoff sim`, schematic blocks with the extracted string):
 
 | corner  | time points | iterations | transient time (s) |
 |---------|------------:|-----------:|-------------------:|
