@@ -189,9 +189,9 @@ first cut (schematic netlists, string not yet drawn).
        timeline cut by 28 % in all. With 50 ps pin ramps the whole-macro
        decks run at reltol 1e-3 and the default trtol, with a quarter of the
        time points, and the pins are driven without kit buffers
-       (doc/notes/top-run-time.md). In the CI run at 21e80ea the top bench
-       took 193 to 222 s a corner, within 240 s. The run before took up to
-       250 s at ss_hot under heavier load, so the margin is thin.
+       (doc/notes/top-run-time.md). In four CI runs of the same decks the
+       top bench took 186 to 259 s a corner, within 240 s in two runs and
+       over it in the other two, so the budget stays open.
      - run times in the README, from the CI run.
    * - R17
      - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at

@@ -77,8 +77,8 @@ ready rises at the falling edge after the seventh.
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
 this design at commit 21e80ea (`.ci/run` on a fresh clone, 20.6 minutes on 8
-cores). The run at f64d170, with the same netlists and benches, gave the same
-figures.
+cores). The runs at f64d170, e411505 and 903b334, with the same netlists and
+benches, gave the same figures.
 Every figure is from the kit's transistors with the string's extracted layout
 and the schematic netlists of the other blocks, with estimated wire loads, so
 the sign-off labels them "schematic". The worst value over the five locked
@@ -113,15 +113,16 @@ configuration was caught.
 The power-down current meets its limit by only 2 %. The sequencer alone
 draws about 0.88 uA of it (doc/notes/powerdown-current.md).
 
-The whole of CI took 20.6 minutes at 21e80ea, within its budget of 25. The
-top bench took 193.0 s (ss_hot), 212.3 s (fs_cold), 214.6 s (ff_hot),
-218.6 s (ss_cold) and 221.7 s (tt), with 32,000 to 34,500 Newton iterations
-and about 9,000 to 9,600 time points a corner, within its budget of 4 minutes
-(240 s). The margin is thin. In the CI run at f64d170 (22.5 minutes) the same
-iterations took 209.9 to 250.0 s, over the budget at ss_hot, because an
-iteration cost 6.1 to 7.8 ms there against 6.0 to 6.5 ms at 21e80ea. The time
-a corner depends on the load beside it more than on the deck
-(doc/notes/top-run-time.md).
+The whole of CI took 20.3 to 22.5 minutes in four runs of the same decks
+(f64d170, 21e80ea, e411505 and 903b334), within its budget of 25. The top
+bench needs 32,000 to 34,500 Newton iterations and about 9,000 to 9,600 time
+points a corner, but its time varied from run to run with the load beside
+it, at 5.8 to 7.8 ms an iteration. It took 186 to 213 s a corner at e411505
+and 193 to 222 s at 21e80ea, within the budget of 4 minutes (240 s), but
+210 to 250 s at f64d170 (over at ss_hot) and 228 to 259 s at 903b334 (over at
+ff_hot, tt and fs_cold). The budget is therefore not met reliably. It stays
+listed in `signoff/pending`, and the runs behind it are in
+doc/notes/top-run-time.md.
 The model, the sequencer's model bench and reset test, and the flow are not
 built yet, and their rows are open in `signoff/pending`, so the macro's
 sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.

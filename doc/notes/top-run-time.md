@@ -222,8 +222,12 @@ all) the same iterations took 209.9 s at fs_cold, 216.8 s at ss_cold,
 iteration, over the budget at ss_hot by 10 s. The next CI run (commit
 21e80ea, documents only changed, 20.6 minutes in all) took 193.0 s at
 ss_hot, 212.3 s at fs_cold, 214.6 s at ff_hot, 218.6 s at ss_cold and
-221.7 s at tt, at 6.0 to 6.5 ms an iteration, all within the budget. The
-margin is therefore about the spread of the iteration cost under load. A
+221.7 s at tt, at 6.0 to 6.5 ms an iteration, all within the budget. Two
+more runs of the same decks (comments and documents changed only) took 185.8
+to 213.4 s (e411505) and 227.9 to 258.9 s (903b334, over at ff_hot, tt and
+fs_cold). The budget is therefore met or missed by the spread of the
+iteration cost under load (5.8 to 7.8 ms), and it stays listed in
+`signoff/pending`. A
 maximum step of 2 ns with the straight-driven pins stopped at tt, ss_cold
 and ff_hot, each exactly on a clock edge, so the remaining lever is the
 iteration count of the clock edges themselves.
