@@ -4,6 +4,10 @@
 
 `timescale 1ns / 1ps
 
+// Typical corner. Gain error and offset are the inl bench's endpoint fit at
+// tt. The hold after the pull-down lets go and the slew are fitted to the
+// follower bench's wake-up at tt, and the pole is 1 / (2 pi x 19.4 MHz), its
+// loop's unity-gain frequency.
 module ondac_model #(
   parameter real GAIN_ERR      = -0.0558,
   parameter real OFFSET_V      = 8.085e-3,
@@ -22,9 +26,9 @@ module ondac_model #(
   output logic       ready
 );
 
-  // Integration stops within this of the target and vout takes the target
+  // Integration stops within 1 uV of the target and vout takes the target
   // exactly, so a settled model schedules no more steps.
-  localparam real REST_V = 1e-9;
+  localparam real REST_V = 1e-6;
 
   logic [5:0] code;
   logic       en_bias;
@@ -32,6 +36,7 @@ module ondac_model #(
   logic       en_buf;
   logic       pull_dn;
   real        released;
+  logic       held = 1'b1;
 
   ondac_seq seq (
     .clk     (clk),
@@ -72,39 +77,42 @@ module ondac_model #(
       released = $realtime;
     else
       vout = unknown();
+    held = 1'b1;
   end
 
   // ------------------------------------------------------------------------
   // Slew and pole
   // ------------------------------------------------------------------------
 
-  task automatic advance();
-    real target, rate, next;
+  real target;
+  real rate;
+  real next;
+
+  always @(code, vref_hi, vref_lo)
     target = level(code);
-    if ($realtime - released < DELAY_NS - 1e-6)
-      return;
-    if (target != target) begin
-      vout = target;
-      return;
-    end
-    rate = (target - vout) / TAU_NS;
-    if (rate > SLEW_V_PER_NS)
-      rate = SLEW_V_PER_NS;
-    else if (rate < -SLEW_V_PER_NS)
-      rate = -SLEW_V_PER_NS;
-    next = vout + rate * STEP_NS;
-    vout = ((next - target) < REST_V && (target - next) < REST_V) ? target : next;
-  endtask
 
   initial begin
-    vout = (pull_dn === 1'b1) ? 0.0 : unknown();
+    vout   = (pull_dn === 1'b1) ? 0.0 : unknown();
+    target = level(code);
     forever begin
-      if (pull_dn !== 1'b0 || vout == level(code) || vout != vout) begin
+      if (pull_dn !== 1'b0 || vout == target || vout != vout || target != target) begin
+        if (pull_dn === 1'b0 && target != target)
+          vout = target;
         @(pull_dn, code, vref_hi, vref_lo);
+        target = level(code);
       end else begin
         #(STEP_NS);
-        if (pull_dn === 1'b0)
-          advance();
+        if (held)
+          held = (pull_dn !== 1'b0 || $realtime - released < DELAY_NS - 1e-6);
+        if (!held) begin
+          rate = (target - vout) / TAU_NS;
+          if (rate > SLEW_V_PER_NS)
+            rate = SLEW_V_PER_NS;
+          else if (rate < -SLEW_V_PER_NS)
+            rate = -SLEW_V_PER_NS;
+          next = vout + rate * STEP_NS;
+          vout = (next - target < REST_V && target - next < REST_V) ? target : next;
+        end
       end
     end
   end

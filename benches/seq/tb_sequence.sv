@@ -209,8 +209,8 @@ module tb_sequence;
   // Cases
   // ------------------------------------------------------------------------
 
-  real PHASES [7] = '{0.3, 3.0, 10.0, 15.3, 15.9, 20.0, 30.95};
-  int  CODES  [3] = '{0, 32, 63};
+  real phases [7] = '{0.3, 3.0, 10.0, 15.3, 15.9, 20.0, 30.95};
+  int  codes  [3] = '{0, 32, 63};
 
   task automatic power_up();
     // pd leaves x just after time zero, as it does while vdd ramps, so the
@@ -227,10 +227,10 @@ module tb_sequence;
   endtask
 
   task automatic wake_phases();
-    foreach (PHASES[index])
-      foreach (CODES[code_index])
-        settle_at(CODES[code_index], PHASES[index],
-                  $sformatf("wake at code %0d, %0.2f ns", CODES[code_index], PHASES[index]));
+    foreach (phases[index])
+      foreach (codes[code_index])
+        settle_at(codes[code_index], phases[index],
+                  $sformatf("wake at code %0d, %0.2f ns", codes[code_index], phases[index]));
   endtask
 
   // pd pulse of one period a given number of edges into a wake-up
@@ -459,11 +459,11 @@ module tb_sequence;
     end
 
     // pulses between edges while ready is high, one bit and full scale
-    foreach (PHASES[index]) begin
-      if (PHASES[index] + 10.0 < T) begin
-        pulse_at(PHASES[index], 10.0, 0);
-        pulse_at(PHASES[index], 10.0, 62);
-        pulse_at(PHASES[index], 10.0, 31);
+    foreach (phases[index]) begin
+      if (phases[index] + 10.0 < T) begin
+        pulse_at(phases[index], 10.0, 0);
+        pulse_at(phases[index], 10.0, 62);
+        pulse_at(phases[index], 10.0, 31);
       end
     end
     pulse_at(25.0, 10.0, 0);
