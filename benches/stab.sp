@@ -50,6 +50,8 @@ cload  vout 0 {cload}
 vinj   vfb vout dc 0 ac 1
 
 .control
+set wr_singlescale
+set wr_vecnames
 foreach code 0 32 63
   alter vcode dc = $code
   ac dec 40 1k 10g
@@ -61,6 +63,7 @@ foreach code 0 32 63
   meas ac a0_db find loop_db at=1e3
   let pm_deg = 180 + phase_deg
   print pm_deg
+  wrdata stab_{$code}.dat loop_db loop_deg
 end
 .endc
 .end

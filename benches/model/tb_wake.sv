@@ -130,6 +130,7 @@ module tb_wake;
   initial begin
     real final_v, settled;
     int  last;
+    int  trace;
 
     #(STOP_NS);
 
@@ -155,6 +156,13 @@ module tb_wake;
     $display("final_v = %0.6f", final_v);
     $display("settle_ns = %0.3f", settled - WAKE_NS);
     $display("ready_ns = %0.3f", ready_rise - WAKE_NS);
+
+    // Trace for the datasheet's wake-up plot, time from pd release
+    trace = $fopen("model_wake.dat", "w");
+    $fdisplay(trace, "time_ns vout");
+    for (int index = 0; index < times.size(); index++)
+      $fdisplay(trace, "%0.3f %0.6f", times[index] - WAKE_NS, levels[index]);
+    $fclose(trace);
     $finish;
   end
 

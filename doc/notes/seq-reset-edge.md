@@ -17,6 +17,9 @@ transistors do.
 ## 3 Fix
 
 The testbench starts pd at x and drives it to 1 at 0.05 ns, which matches pd
-leaving an unknown level while vdd ramps. The outputs are also gated with pd
-in the RTL, so they take their power-down values whatever the flops hold. The
-unknown-output check covers every output from 0.01 ns on.
+leaving an unknown level while vdd ramps. In the RTL, ready, en_bias and
+en_str are gated with pd, but en_buf and pull_dn come from the flops alone,
+so an RTL run with no edge on pd still leaves those two unknown. The reset
+test and the sequencer bench around the model therefore start pd at x, and
+they also run on the synthesised netlist, whose flop models reset on the
+level. The unknown-output check covers every output from 0.01 ns on.
