@@ -13,7 +13,7 @@ SEQ_SPICE  := build/seq/ondac_seq.spice
 LUT_STAMP  := build/lut/.done
 STRING_GDS := build/gds/ondac_string.gds
 
-.PHONY: all setup seq layout kit-rules lut sizing wakeup steps flow test pytest signoff pending crossings clean
+.PHONY: all setup seq layout kit-rules lut sizing wakeup steps flow datasheet test pytest signoff pending crossings clean
 
 # --------------------------------------------------------------------------
 # Main job: build, then the whole macro's wake-up at typical
@@ -60,6 +60,11 @@ wakeup: seq layout
 steps:
 	@mkdir -p build/model/steps
 	$(PYTHON) benches/model/steps.py --out doc/model_steps.rst --full build/model/steps/model_steps_full.rst
+
+# datasheet tables and plots from the last 'signoff run signoff/ondac.toml'
+datasheet:
+	signoff sim signoff/ondac.toml pd_blocks --corner tt,ff_hot
+	$(PYTHON) doc/datasheet.py --commit $$(git rev-parse --short HEAD)
 
 # sequencer through the stock ORFS flow
 flow: seq
