@@ -5,30 +5,39 @@
 .subckt ondac_ota inp inn out vbn en_buf pull_dn vdd vss
 
 * Input pair
-* W x L of 10.5 um2 holds the 3 sigma offset near 6 mV. L of 1.5 um is the
-* shortest that keeps VDS1 - VDsat1 above 50 mV at 1.14 V and 105 C, and the
-* short pair keeps Cgs1/2 small against the source resistance of the tree.
-xm1 mir inp tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
-xm2 node inn tail vss sg13_lv_nmos w=7u l=1.5u ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* M2's drain is its own gate in the follower, so VDS2 = VGS2 (0.37 to 0.46 V),
+* where the lv NMOS has a gm/gds of only 30 to 33 dB at 4 um, and this pair
+* sets A0. Beyond 4 um each further 0.2 dB of A0 costs about 15 ns of
+* settling, because Cgs1 lowers the feedback pole and f_u must follow it.
+* The narrow width (gm/ID 8 to 13) lifts VGS1, and with it VDS2 and the top
+* margin of M1, while the bottom margin of M5 keeps 80 mV at ss_hot. W x L
+* of 14 um2 holds the 3 sigma offset near 5.7 mV.
+xm1 mir inp tail vss sg13_lv_nmos w=3.5u l=4u ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xm2 node inn tail vss sg13_lv_nmos w=3.5u l=4u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * Mirror load
-* Deep weak inversion (gm/ID above 30 at -40 C) keeps VSG3 low for the top
-* margin of M1. At 8 uA and 105 C, VDsat4 sits near its weak-inversion floor,
-* and 52 um is the width that holds VSD4 - VDsat4 at 0.1 V at 1.14 V. L of
-* 0.5 um keeps the mirror pole above 3 f_u at this width.
-xm3 mir mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
-xm4 node mir vdd vdd sg13_lv_pmos w=52u l=0.5u ng=4 ad=8.84p as=8.84p pd=52.34u ps=52.34u
+* Deep weak inversion (gm/ID above 35 at -40 C) keeps VSG3 low for the top
+* margin of M1, and at 105 C holds VDsat4 near its floor, so VSD4 - VDsat4
+* stays at 0.1 V at 1.14 V. At the top code VSD4 is only 0.24 V, and the
+* width of 104 um, twice the headroom minimum, lowers gds4 there. L stays at
+* 0.5 um: a longer mirror needs W to grow with L to hold VDsat4, and its
+* pole, falling as 1 / (W L), would then need more C_comp than the wake-up
+* allows.
+xm3 mir mir vdd vdd sg13_lv_pmos w=104u l=0.5u ng=4 ad=17.68p as=17.68p pd=104.34u ps=104.34u
+xm4 node mir vdd vdd sg13_lv_pmos w=104u l=0.5u ng=4 ad=17.68p as=17.68p pd=104.34u ps=104.34u
 
 * Tail
 * Two units of the bias block's M6, so 2/5 of ibias (8 uA). The slew into
 * the output capacitor, not the small-signal pole, sets the wake-up time.
+* Three or four units gave no more A0, since VDsat5 and VGS1 rise and use up
+* the bottom margin of M5 that the longer pair needs.
 xm5a foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xm5b foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * Output capacitor
-* 450 fF holds f_u near 25 MHz at fs_cold, where the phase margin through
-* the string and tree is lowest, and slews 0.9 V in about 50 ns at 8 uA.
-xc1 node vss cap_cmim w=17.3u l=17.3u
+* The pole limits need 330 fF. 410 fF keeps the mirror doublet above 3.7 f_u
+* at every corner, and slews 0.9 V in 50 to 60 ns at 8 uA.
+xc1 node vss cap_cmim w=16.5u l=16.5u
 
 * Output switch
 * In power-down vout is pulled to vss while vsel rests at vref_lo, so M4 at
