@@ -33,9 +33,9 @@ V_MID = 0.8
 R_SOURCE = 30e3
 
 # Drawn output capacitor. It stands above the minimum that the pole limits
-# give, so that the mirror doublet sits above 4.5 f_u and its slow tail stays
-# small; the stab bench through the real string and tree gave 78 degrees.
-C_COMP = 450e-15
+# give, so that the mirror doublet sits above 3.5 f_u and its slow tail stays
+# small; the stab bench through the real string and tree gave 80 degrees.
+C_COMP = 410e-15
 A_VT_NMOS = 3.9e-3        # V um
 A_VT_PMOS = 2.2e-3
 MIN_AREA = 10.0           # um2, pair and mirror
@@ -83,8 +83,8 @@ def round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
 
 
-def size(tables, i_tail=8e-6, l12=1.5, gm_id_pair=16.0, l34=0.5, gm_id_mirror=22.0,
-         l56=3.0, gm_id_tail=14.0, n5=2, n6=5, mirror_area=26.0):
+def size(tables, i_tail=8e-6, l12=4.0, gm_id_pair=10.5, l34=0.5, gm_id_mirror=22.0,
+         l56=3.0, gm_id_tail=14.0, n5=2, n6=5, mirror_area=52.0):
     """Widths from gm/ID targets. The pair is set at tt, the mirror at fs_cold
     (its top margin is the narrowest there) and the tail at ss_cold (bottom
     margin). The output capacitance is then raised until the feedback pole
@@ -251,6 +251,11 @@ def evaluate(table, design, corner, c_vsel=0.0):
     error = (balance - CODES) / a0
     inl = endpoint_inl(error) / LSB
     error_mid = float(np.interp(V_MID, CODES, error))
+
+    # Endpoint line of the error: its slope is the gain error, its value at
+    # mid-scale the systematic offset
+    gain_error = (error[-1] - error[0]) / (V_TOP - V_BOTTOM)
+    offset = error[0] + gain_error * (V_MID - V_BOTTOM)
     midcode = abs(error_mid) + three_sigma + STRING_ERROR + REFERENCE_DROP
 
     # Poles
@@ -273,6 +278,7 @@ def evaluate(table, design, corner, c_vsel=0.0):
         vdsat4=top["vdsat4"], vdsat1=top["vdsat1"], vdsat5=bottom["vdsat5"],
         margin_m4=margin_m4, margin_m1=margin_m1, margin_m5=margin_m5,
         a0_min=20 * math.log10(a0.min()), a0_max=20 * math.log10(a0.max()),
+        gain_error=gain_error, offset=offset,
         inl=inl, error_mid=error_mid, three_sigma=three_sigma, midcode=midcode,
         c_out=c_out, f_u=f_u, feedback=f_feedback / f_u, doublet=f_mirror / f_u,
         t_mirror=t_mirror, t_slew=t_slew, t_settle=t_settle,
@@ -312,6 +318,8 @@ COLUMNS = [
     ("botM5", "{:6.3f}", "margin_m5"),
     ("A0min", "{:5.1f}", "a0_min"),
     ("A0max", "{:5.1f}", "a0_max"),
+    ("gerr", "{:5.2f}", "gain_error", 1e2),
+    ("offs", "{:5.2f}", "offset", 1e3),
     ("INL", "{:5.2f}", "inl"),
     ("e_mid", "{:6.2f}", "error_mid", 1e3),
     ("3sig", "{:5.2f}", "three_sigma", 1e3),
@@ -360,13 +368,23 @@ def report(tables, design, c_vsel, title):
     print()
     print(header())
     bad = {}
+    rows = []
     for corner, table in tables.items():
         row = evaluate(table, design, corner, c_vsel)
+        rows.append(row)
         print(format_row(row))
         missed = failures(row)
         if missed:
             bad[corner] = missed
     print()
+
+    # Gain summary
+    low = min(rows, key=lambda row: row["a0_min"])
+    gain = max(rows, key=lambda row: abs(row["gain_error"]))
+    shift = max(rows, key=lambda row: abs(row["offset"]))
+    print(f"  lowest A0 {low['a0_min']:.1f} dB ({low['corner']}), "
+          f"gain error down to {gain['gain_error'] * 100:.2f} % ({gain['corner']}), "
+          f"offset up to {shift['offset'] * 1e3:+.2f} mV ({shift['corner']})")
     for corner, missed in bad.items():
         print(f"  {corner}: misses {', '.join(missed)}")
     if not bad:
