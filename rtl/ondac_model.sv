@@ -4,16 +4,15 @@
 
 `timescale 1ns / 1ps
 
-// Typical corner. Gain error and offset are the inl bench's endpoint fit at
-// tt. The hold after the pull-down lets go and the slew are fitted to the
-// follower bench's wake-up at tt, and the pole is 1 / (2 pi x 19.4 MHz), its
-// loop's unity-gain frequency.
+// Typical corner, from the model bench's block runs at tt. Gain error and
+// offset are the line through the inl deck's 64 levels. The hold after the
+// pull-down lets go, the slew and the pole come from the follower's step deck.
 module ondac_model #(
-  parameter real GAIN_ERR      = -0.0558,
-  parameter real OFFSET_V      = 8.085e-3,
-  parameter real SLEW_V_PER_NS = 0.0625,
-  parameter real TAU_NS        = 8.2,
-  parameter real DELAY_NS      = 29.5,
+  parameter real GAIN_ERR      = -0.0479,
+  parameter real OFFSET_V      = 4.708e-3,
+  parameter real SLEW_V_PER_NS = 0.0318,
+  parameter real TAU_NS        = 12.0,
+  parameter real DELAY_NS      = 25.2,
   parameter real STEP_NS       = 0.05
 ) (
   input  real        vref_hi,
