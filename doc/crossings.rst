@@ -9,10 +9,11 @@ The shortest bench of each block was run once at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` (configuration
 ``benches/crossings.toml``, no mismatch samples). The blocks are the kit's
 transistors from the schematics, with the extracted string. The crossings are
-the ones below. The figures are from the third run, made with the wake
-bench as it stands (pins driven straight from 50 ps sources, reltol 1e-3).
-Two earlier runs, on the earlier follower and with 1 ns pin ramps through
-kit buffers, had also met every row.
+the ones below. The figures are from the fourth run, on the follower sized
+again for gain error (pair 3.5 / 4 um, mirror 104 / 0.5 um, 410 fF), with
+each corner run as ``signoff sim benches/crossings.toml stab inl wake
+--samples 0``. Three earlier runs, on the earlier followers and with the
+pins first driven through kit buffers, had also met every row.
 
 ===========  =======  ======  =======  ==========  ====================================
 crossing     process  vdd     temp     passives    purpose
@@ -37,17 +38,33 @@ of its own. Its figures are held here to the limits of the top bench's rows.
 crossing     PM (deg)   A0 (dB)    INL       min step   wake-up    ready      held
                                    (LSB)     (LSB)      (ns)       lead (ns)  (mV)
 ===========  =========  =========  ========  =========  =========  =========  ========
-ff_cold      80.9       27.4       0.071     0.946      231.7      107.4      28.1
-ff_hot_low   83.9       24.2       0.114     0.923      231.8      97.1       22.0
-fs_hot_low   84.0       24.3       0.127     0.923      231.9      89.0       12.5
-ss_cold_bcs  78.7       27.1       0.094     0.936      231.9      101.4      8.0
-ff_hot_wcs   84.7       24.8       0.103     0.939      231.7      84.2       13.1
+ff_cold      81.4       29.1       0.058     0.951      231.7      88.5       27.3
+ff_hot_low   83.5       26.5       0.103     0.933      231.8      67.2       21.1
+fs_hot_low   83.3       26.7       0.127     0.933      231.9      56.9       12.0
+ss_cold_bcs  79.3       28.4       0.095     0.939      231.9      81.1       7.8
+ff_hot_wcs   83.4       27.7       0.077     0.950      231.7      50.8       12.6
 ===========  =========  =========  ========  =========  =========  =========  ========
 
 Every block works at every crossing, and every figure meets the limit of its
 row (phase margin at least 60 degrees, INL at most 1 LSB, smallest step above
 0, wake-up at most 1000 ns, ready lead at least 0, held output at most 50 mV).
-No case was added to the project's configuration, because none missed. The
-largest offset at code 0 is 16.3 mV at ff_hot_wcs and the gain error reaches
--6.9 % at ff_hot_low, both from the follower's A0 of 24 to 28 dB (design
-review R17, mended with the model).
+No case was added to the project's configuration, because none missed.
+
+The inl bench's gain error and error at code 0 are listed below. They hold
+the string's share as well as the follower's, and A0 above is the lowest of
+the stab bench's loop gain at 1 kHz.
+
+===========  =========  ===========
+crossing     gain (%)   code 0 (mV)
+===========  =========  ===========
+ff_cold      -4.56      +6.27
+ff_hot_low   -5.90      +6.87
+fs_hot_low   -5.71      +4.20
+ss_cold_bcs  -5.36      -0.25
+ff_hot_wcs   -4.54      +9.75
+===========  =========  ===========
+
+The earlier follower (pair 7 / 1.5 um, A0 of 24.2 to 27.4 dB here) gave up to
++16.3 mV at code 0 (ff_hot_wcs) and -6.9 % (ff_hot_low). The follower's A0
+stays below the 34.8 dB of the published sizing (design review R17,
+Follower sizing section 4).

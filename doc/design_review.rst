@@ -132,7 +132,7 @@ plan, not results of a simulation run.
 
 The first cut was reviewed as a whole circuit at four corners. Each finding
 below is mended in the design or the benches, and the cover names the test or
-run that shows it. R17 is mended with the model, which is not built yet. The
+run that shows it. R17 is mended in the follower's sizing. The
 figures in the failing cases come from that review, on the CI run of the
 first cut (schematic netlists, string not yet drawn).
 
@@ -197,8 +197,14 @@ first cut (schematic netlists, string not yet drawn).
      - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at
        ff_hot.
      - moderate
-     - Later: the follower's lengths are chosen again with the model.
-     - Later: sizing table and the model's block runs.
+     - The pair went to 3.5 / 4 um and the mirror to 104 / 0.5 um, with
+       410 fF. A0 is 26.6 to 29.8 dB in the sizing script, and the inl
+       bench gives -5.31 % at ff_hot, the string's share included. The
+       34.8 dB of the published sizing is out of reach, because M2 runs at
+       VDS = VGS, where the lv NMOS gives 30 to 35 dB even at 8 um
+       (doc/notes/follower-gain.md).
+     - sizing table (A0, gain error and offset at every corner and
+       crossing); model bench's block runs (gain error and offset).
    * - R18
      - vout jumps to 0.72 to 0.83 V for 2 ns at en_buf while the pull-down
        holds it, because the amplifier node floats up in power-down.

@@ -39,7 +39,7 @@ The technique that sets the design apart is the sizing of the follower
 against its headroom window at every corner. At 1.14 V and an input of
 0.897 V the published 5T sizing (Sizing for Basic 5T-OTA) leaves M1 without
 drain-source voltage. Here the PMOS mirror runs in deep weak inversion
-(gm/ID of 21 to 33 in the sizing script's tables) to keep VSG3 low, and
+(gm/ID of 23 to 38 in the sizing script's tables) to keep VSG3 low, and
 `sizing/size.py` prints, from gm/ID tables that `sizing/lut.py` sweeps in
 ngspice, both top margins and the bottom margin with the 3 sigma offset, the
 gain, the endpoint INL of the follower error, the pole ratios and the wake-up
