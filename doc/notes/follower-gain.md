@@ -93,7 +93,7 @@ The other rows, worst over the corners run, are listed below.
 | output noise | noise | at most 600 uVrms | 235.3 uVrms (tt) | 272.7 uVrms (tt) | tt |
 | vout move while ready is high | code | at most 1.6 mV | 0.001 mV (tt) | 0.008 mV (tt) | tt |
 | ready lead after a code change | code | at least 0 ns | 10.5 ns (tt) | 10.5 ns (tt) | tt |
-| model wake-up error | model | at most 15 % | 2.4 % (ss_hot) | 2.9 % (ss_hot) | ss_hot, tt |
+| model wake-up error | model | at most 15 % | 2.4 % (ss_hot) | 2.9 % (ss_hot) | five locked |
 
 The first sizing's figures are those of the CI run at commit 21e80ea given
 in the README, except the model's, which is a `signoff sim` run of the model
