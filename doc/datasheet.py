@@ -201,20 +201,20 @@ def plot_linearity(run, out):
     top.set_title("Endpoint INL and DNL, nominal devices")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    top.legend(fontsize=8, ncol=5)
+    bottom.legend(fontsize=8, ncol=3, loc="lower left")
     figure.savefig(out / "inl_dnl.png", **STYLE)
     plt.close(figure)
 
 
-def plot_loop(run, out, corners=("tt", "fs_cold")):
+def plot_loop(run, out, corners=("tt", "ss_cold")):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for corner in corners:
+    for corner, color in zip(corners, ("tab:blue", "tab:red")):
         for code, style in (("0", ":"), ("32", "-"), ("63", "--")):
             table = measure.read_table(run / "stab" / corner / f"stab_{code}.dat",
                                        ["frequency", "loop_db", "loop_deg"])
             label = f"{corner}, code {code}"
-            gain.semilogx(table["frequency"], table["loop_db"], style, label=label)
-            phase.semilogx(table["frequency"], table["loop_deg"], style, label=label)
+            gain.semilogx(table["frequency"], table["loop_db"], style, color=color, label=label)
+            phase.semilogx(table["frequency"], table["loop_deg"], style, color=color, label=label)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -249,8 +249,12 @@ def main(argv=None):
         "model.rst": model_table(run),
         "powerdown.rst": powerdown_table(ROOT / args.blocks),
     }
+    runs = {"rows.rst": "``signoff run signoff/ondac.toml``",
+            "model.rst": "``signoff run signoff/ondac.toml`` (model bench)",
+            "powerdown.rst": "``signoff sim signoff/ondac.toml pd_blocks``"}
     for name, table in written.items():
-        (tables / name).write_text(banner + table + "\n")
+        source = f"Run: {runs[name]} at commit {args.commit}.\n\n"
+        (tables / name).write_text(banner + source + table + "\n")
     plot_wakeup(run, figures)
     plot_linearity(run, figures)
     plot_loop(run, figures)

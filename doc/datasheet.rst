@@ -1,0 +1,280 @@
+==================
+ONDAC datasheet
+==================
+
+1 Description
+=============
+
+ONDAC is a 6-bit resistor-string voltage DAC with a power-gated unity-gain
+buffer on IHP SG13G2, built from the kit's sg13_lv devices, rhigh resistors,
+MIM capacitors and standard cells. It sets the reference of a buck
+converter's error amplifier and is switched off between set-point updates.
+From the release of power-down its output comes within half an LSB (1.6 mV)
+of the code's level in 153 to 189 ns over the corners (the model bench's
+whole-circuit run, section 8), and the ready flag rises after a fixed count
+of clock edges, about 232 ns, that lies beyond that settling (section 4).
+
+A string of 64 rhigh units between the reference taps gives the 64 levels.
+It is folded into eight rows with a dummy at each row end, so that linear
+gradients cancel in the INL, and a PMOS switch (S_top) disconnects it in
+power-down. A binary tree of 126 CMOS transmission gates routes the selected
+tap to the non-inverting input of a 5T follower with an NMOS input pair and
+a 410 fF MIM capacitor on its amplifier node. The follower's tail is mirrored
+from the ibias pin through switches that open in power-down, when an NMOS
+also pulls the output to ground. A sequencer on the kit's standard cells
+enables the blocks in turn after power-down, registers the code and raises
+ready. The block diagram is shown below.
+
+::
+
+   vref_hi --[1k]--+                          d[5:0]
+                   S_top (PMOS)                 |
+                   |  ondac_string              v
+                   |  64 x rhigh   t1..t63   ondac_seq (code register) --> code[5:0]
+                   |  8 folded rows ======>  ondac_tree  vsel    ondac_ota
+                   |                         126 TGs  =======> (+)          +--> vout
+   vref_lo --[1k]--+-- t0                                      (-) <--------+   50 fF
+                                                                | vbn       |
+   ibias ----> ondac_bias (diode, switches, clamps) ------------+-----------+ pull-down
+   clk, pd --> ondac_seq --> en_bias, en_str, en_buf, pull_dn ;  ready --> pin
+
+The transfer function is vout = vref_lo + code x (vref_hi - vref_lo) / 64 at
+the string's taps, that is 0.7 V to 0.896875 V in steps of 3.125 mV with the
+nominal references. The follower adds the gain error and offset of
+section 8.
+
+2 Pins and timing
+=================
+
+The macro has the pins below. Digital pins are 1.2 V CMOS on vdd.
+
+=================  =========  ===============================================================
+pin                direction  description
+=================  =========  ===============================================================
+vdd, vss           supply     1.14 V to 1.26 V
+vref_lo, vref_hi   input      0.7 V and 0.9 V reference taps, each through 1 kOhm
+ibias              input      20 uA into the pin, switched off in power-down
+d[5:0]             input      code, asynchronous to clk
+pd                 input      1 = power-down, asynchronous, held at 1 while vdd ramps
+clk                input      32 MHz, may stop at either level
+vout               output     vref_lo + code x LSB into 50 fF, 0 V in power-down
+ready              output     1 = vout settled, 0 in power-down
+=================  =========  ===============================================================
+
+The timing of the digital pins is given below in clock periods (T = 31.25 ns
+at 32 MHz). The sequencer samples d in the low phase after a rising edge of
+clk and loads its code register only on a rising edge that finds d equal to
+that sample, so the code must hold for a whole period before it reaches the
+tree. A pulse of d shorter than a period never reaches vout, though it drops
+ready for its width.
+
+===================================================  ===================  =========================================
+event                                                time                 note
+===================================================  ===================  =========================================
+d change to ready low                                no clock needed      combinational
+d change to code register load                       2.5 T to 3.5 T       d stable for a whole period
+d change to ready high                               7.5 T to 8.5 T       five edges after the load
+pd release to en_bias and en_str                     no clock needed      bias and string start at once
+pd release to en_buf                                 first rising edge    the amplifier node is clamped until
+                                                                          the pull-down lets go
+pd release to pull-down release                      second rising edge
+pd release to ready high                             falling edge after   234 ns after an edge-aligned release
+                                                     the seventh rising
+                                                     edge
+pd pulse width                                       at least 1 T         shorter pulses may be missed
+===================================================  ===================  =========================================
+
+The sequencer was placed and routed by the kit's stock OpenROAD flow (ORFS,
+platform ihp-sg13g2) with a 32 MHz clock, and timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+Its slack is in the flow rows of section 4. The flow's own ``make lvs`` is
+left out, because it fails as installed.
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below.
+
+=====================  ===================  ==================================
+parameter              range                note
+=====================  ===================  ==================================
+supply vdd             1.14 V to 1.26 V
+temperature            -40 C to 105 C
+vref_lo, vref_hi       0.7 V, 0.9 V         each through 1 kOhm
+ibias                  20 uA                into the pin
+load on vout           50 fF
+clk                    32 MHz
+=====================  ===================  ==================================
+
+The sign-off runs every row at the corners below. The passives follow the
+transistors at the slow and fast corners (wcs and bcs of the kit's resistor,
+capacitor and HBT models). The crossings of the ranges (fast and cold, fast
+and hot at the low supply, passives against transistors) were run once
+outside CI and are recorded in ONDAC runs at the range crossings.
+
+=========  =======  ======  =======  ==========
+corner     process  vdd     temp     passives
+=========  =======  ======  =======  ==========
+tt         tt       1.20 V  27 C     typical
+ss_cold    ss       1.14 V  -40 C    wcs
+ss_hot     ss       1.14 V  105 C    wcs
+fs_cold    fs       1.14 V  -40 C    typical
+ff_hot     ff       1.26 V  105 C    bcs
+=========  =======  ======  =======  ==========
+
+4 Electrical characteristics
+============================
+
+The table gives the worst figure of every row at every corner from one
+``signoff run signoff/ondac.toml``, at the commit named above it.
+A blank cell is a corner that the row does not name. The transistor benches
+simulate the kit's devices with the string's extracted layout and the
+schematic netlists of the tree, follower, bias block and sequencer (with
+junction areas and estimated wire loads), so the sign-off labels them
+"schematic". The DNL and mid-code rows are over 30 mismatch samples with a
+fixed seed, the mid-code figure as the mean plus 3 sigma. Rows marked
+stretch gate nothing. The limits are the specification's, and the rows
+named held_at_wake, iref_powerdown, code_ready_hold, code_ready_not_early
+and buffer_slew are the project's own.
+
+.. include:: tables/rows.rst
+
+5 Power-down current
+====================
+
+In power-down the sequencer holds every register in reset and its clock
+gate still, the string, the bias and the follower are switched off, and
+vout is pulled to vss. The current that remains is leakage. The table gives it block
+by block from an operating point of the pd_blocks bench (clock stopped low,
+code 32, transistors with the extracted string), where each block takes vdd
+through its own source. The power row of section 4 is a transient average
+with the clock running, so it reads slightly higher.
+
+.. include:: tables/powerdown.rst
+
+The sequencer's standard cells carry most of the current at ff_hot. Its
+latches and flip-flops are near the floor of this architecture, so the margin
+to the 1 uA limit stays small.
+
+6 Noise
+=======
+
+The output noise is an estimate from an ngspice .noise analysis of the
+analog core at code 32, with its enables and code held static by kit
+buffers and the sequencer left out. ngspice has no periodic noise analysis
+and its devices are silent in transient, so what the running clock couples
+into vout is not in the figure. The figure is the noise_stretch row of
+section 4, integrated from 1 kHz to 100 MHz at tt.
+
+7 Follower sizing
+=================
+
+The follower was sized by gm/ID from lookup tables of the kit's devices,
+starting from the published sizing (Sizing for Basic 5T-OTA), which assumed
+a supply of 1.45 V or more. Its lengths and tail current were chosen twice,
+first for the headroom window at 1.14 V, the poles and the wake-up time, and
+then again for the gain error from the follower's finite open-loop gain.
+The table below gives what changed and why. The sizing record (Follower
+sizing) holds the operating points and limits at every corner and crossing.
+
+=====================  ==================  ==========================  ================================================
+item                   published           this design                 reason
+=====================  ==================  ==========================  ================================================
+tail current           4 uA                8 uA (2/5 of ibias)         slew of the wake-up, 12 and 16 uA gave less A0
+pair W / L             gm/ID 10, L 5 um    3.5 / 4 um, gm/ID 8-13      A0 against settling, bottom margin of M5
+mirror W / L           gm/ID 5, L 5 um     104 / 0.5 um, gm/ID 23-38   VSG3 low enough for M1 at 1.14 V, low gds4
+tail W / L             gm/ID 5, L 5 um     2 x 3.5 / 3 um              VDS5 is only 0.2 V at vin = 0.7 V, ss_cold
+output capacitance     50 fF load          50 fF + 410 fF MIM          feedback pole above 5 f_u, doublet above 3.7 f_u
+A0                     34.8 dB             26.6 to 29.8 dB             pair at VDS = VGS, see below
+=====================  ==================  ==========================  ================================================
+
+The first choice (pair 7 / 1.5 um, mirror 52 / 0.5 um, 450 fF) had an A0 of
+24.3 to 28.2 dB. Lengthening and narrowing the pair lifts VGS2, which in the
+follower is also VDS2, and widening the mirror lowers gds4 at the top code.
+The published 34.8 dB was not reached. At VDS = VGS (0.37 to 0.46 V) the lv
+NMOS has a gm/gds of only 30 to 35 dB even at 8 um, and a search of 3,144
+sizings in the sizing script with the headroom and pole limits held found
+at best 29.3 dB at every corner, at 2.8 pF and about 910 ns of wake-up. The
+gain error and offset of the follower alone (sizing script) and of the whole
+static path with the string's share (inl bench, nominal devices, schematic
+blocks with the extracted string, run with ``signoff sim`` at each corner)
+are given below, with the first choice's inl figures in parentheses.
+
+=========  ===============  ==============  ===============  ==============  =================
+corner     A0, script       gain error,     gain error,      offset,         error at code 0,
+                            script          inl bench        script          inl bench
+=========  ===============  ==============  ===============  ==============  =================
+tt         28.5 to 29.3 dB  -3.48 %         -4.80 (-5.58) %  +3.19 mV        +4.57 (+8.09) mV
+ss_cold    28.5 to 29.8 dB  -3.68 %         -4.79 (-5.25) %  -2.48 mV        -0.77 (+1.49) mV
+ss_hot     27.0 to 28.5 dB  -3.93 %         -5.33 (-6.47) %  +2.11 mV        +3.55 (+7.36) mV
+fs_cold    28.3 to 29.5 dB  -3.73 %         -5.08 (-5.50) %  -1.76 mV        +0.12 (+2.52) mV
+ff_hot     27.8 to 28.3 dB  -3.68 %         -5.31 (-6.25) %  +10.84 mV       +10.48 (+17.04) mV
+=========  ===============  ==============  ===============  ==============  =================
+
+At tt the string's share of the inl bench's gain error is -1.40 %, the drop
+across the two 1 kOhm reference resistors, which the follower cannot remove.
+The whole-circuit error fell from 17.0 to 10.5 mV at ff_hot (top bench).
+
+8 Model
+=======
+
+``rtl/ondac_model.sv`` is a real-number model of the macro with the same
+pins, vout being a real. It instantiates the sequencer's RTL, so ready comes
+from the real logic. After the pull-down lets go and a delay, vout moves
+toward its target at the slew rate and then settles with one pole:
+
+    v_target = vref_lo + code x LSB x (1 + gain error) + offset
+
+It is 0 V in power-down. The model bench takes every parameter at each
+corner from block runs on the transistors: the gain error and offset from a
+line fit of the core's DC transfer over the 64 codes, the slew (20 to 80 %)
+and the pole from a 4 LSB step of the follower, and the delay from a
+wake-up of the follower and bias. It then compares the model's settling time
+after a wake-up at code 63 with that of the whole circuit on the transistors.
+The table gives the parameters from the same run as section 4.
+
+.. include:: tables/model.rst
+
+The settling of every one of the 4,032 code-to-code steps through the model
+is recorded in ONDAC model code steps, with the tt parameters.
+
+9 Typical curves
+================
+
+The wake-up at code 63 at every corner is shown below, from the model
+bench's whole-circuit run (transistors, extracted string) and the model with
+that corner's parameters. The dip after the pull-down lets go is the charge
+of the output switch, which conducts only once the amplifier node has risen
+by a threshold.
+
+.. image:: figures/wakeup.png
+
+The INL and DNL at every corner with nominal devices are shown below, from
+the inl bench (transistors, extracted string).
+
+.. image:: figures/inl_dnl.png
+
+The loop gain of the follower, broken at the gate of M2 by a series source
+and fed through the string and tree, is shown below at codes 0, 32 and 63
+at tt and ss_cold, where the phase margin is lowest, from the stab bench
+(transistors, extracted string). The phase is that of the loop gain, so the
+phase margin is 180 degrees less its magnitude at the crossover.
+
+.. image:: figures/loop.png
+
+10 Layout
+=========
+
+The string is drawn by ``layout/ondac_string.py`` on the kit's rhigh and
+sg13_lv_pmos PCells and signed off on its own with zero DRC errors, an LVS
+match and its tap INL under mismatch on the extracted layout. Its plot is
+shown below. The rest of the macro is not drawn.
+
+.. image:: ondac_string_layout.png
+
+11 Open items
+=============
+
+An offset trim of the buffer is not built. The top bench's run time of at
+most 4 minutes a corner, a budget of the project's plan and not a row, was
+missed in two of five CI runs and stays listed in ``signoff/pending``.

@@ -231,3 +231,13 @@ iteration cost under load (5.8 to 7.8 ms), and it stays listed in
 maximum step of 2 ns with the straight-driven pins stopped at tt, ss_cold
 and ff_hot, each exactly on a clock edge, so the remaining lever is the
 iteration count of the clock edges themselves.
+
+## 7 After the follower's new lengths
+
+The CI run at commit e653075 (fresh clone, 21.3 minutes in all, with the
+model bench, the flow and the fourth fault added) ran the top bench on the
+follower with its lengths chosen again for gain error. It took 9,009 to
+9,588 time points and 32,068 to 34,599 iterations a corner, and 204.2 s at
+ss_hot, 214.8 s at ss_cold, 214.9 s at ff_hot, 217.7 s at tt and 219.0 s at
+fs_cold, within the budget. Over five CI runs the budget was
+met in three and missed in two, so it stays listed.
