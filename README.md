@@ -43,8 +43,12 @@ drain-source voltage. Here the PMOS mirror runs in deep weak inversion
 `sizing/size.py` prints, from gm/ID tables that `sizing/lut.py` sweeps in
 ngspice, both top margins and the bottom margin with the 3 sigma offset, the
 gain, the endpoint INL of the follower error, the pole ratios and the wake-up
-budget at every corner and crossing. `doc/sizing.rst` tabulates what changed
-from the published sizing and why.
+budget at every corner and crossing. The lengths were then chosen again for
+the gain error. The published sizing's A0 of 34.8 dB is out of reach here,
+because M2's drain is its own gate in the follower, and A0 rose from 24.3 to
+26.6 dB at the worst corner (sizing script). `doc/sizing.rst` tabulates what
+changed from the published sizing and why, and `doc/datasheet.rst` is the
+datasheet.
 
 ## 2 Pins
 
@@ -76,56 +80,68 @@ ready rises at the falling edge after the seventh.
 ## 3 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
-this design at commit 21e80ea (`.ci/run` on a fresh clone, 20.6 minutes on 8
-cores). The runs at f64d170, e411505 and 903b334, with the same netlists and
-benches, gave the same figures.
-Every figure is from the kit's transistors with the string's extracted layout
-and the schematic netlists of the other blocks, with estimated wire loads, so
-the sign-off labels them "schematic". The worst value over the five locked
-corners is given with the corner where it occurs.
+this design at commit e653075 (`.ci/run` on a fresh clone, 21.3 minutes on 8
+cores, ending `SIGNOFF PASS` for both configurations). The transistor
+figures are from the kit's devices with the string's extracted layout and
+the schematic netlists of the other blocks, with estimated wire loads, so
+the sign-off labels them "schematic". The worst value over the corners that
+each row names is given with its corner. The datasheet (`doc/datasheet.rst`)
+gives every row at every corner from the same run.
 
-| row | bench | limit | worst | where |
-|---|---|---|---|---|
-| wake-up from pd release at codes 63 and 32 | top | at most 1000 ns | 231.9 ns | ss_hot |
-| ready lead over settling | top | at least 0 ns | 78.5 ns | ss_hot |
-| whole-circuit error at the checkpoints | top | at most 30 mV | 17.0 mV (8.1 mV at tt) | ff_hot |
-| vout held from pd release to the pull-down's release (own row) | top | at most 50 mV | 33.0 mV | ff_hot |
-| INL, endpoint fit | inl | at most 1 LSB | 0.128 LSB | ss_hot |
-| smallest step | inl | at least 0 LSB | 0.927 LSB | ss_hot |
-| DNL under mismatch, 30 samples | inl | at most 0.5 LSB | 0.197 LSB | ss_cold |
-| mid-code error with 3 sigma, 30 samples | inl | within 30 mV | 16.5 mV | ff_hot |
-| phase margin through string and tree | stab | at least 60 deg | 79.7 deg | fs_cold |
-| active supply current | power | at most 50 uA | 29.7 uA | tt |
-| power-down supply current | power | at most 1 uA | 0.979 uA | ff_hot |
-| reference current in power-down (own row) | power | at most 0.1 uA | 0.006 uA | ff_hot |
-| vout move while ready is high (own row) | code | at most 1.6 mV | 0.001 mV | tt |
-| ready lead after each code change (own row) | code | at least 0 ns | 10.5 ns | tt |
-| stretch: wake-up within 300 ns | top | at most 300 ns | 231.9 ns | ss_hot |
-| stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | at most 600 uVrms | 235.3 uVrms | tt |
+| row | bench | source | limit | worst | where |
+|---|---|---|---|---|---|
+| wake-up from pd release at codes 63 and 32 | top | transistors | at most 1000 ns | 232.0 ns | ss_hot |
+| ready lead over settling | top | transistors | at least 0 ns | 42.6 ns | ss_hot |
+| whole-circuit error at the checkpoints | top | transistors | at most 30 mV | 10.5 mV (4.9 mV at tt) | ff_hot |
+| vout held from pd release to the pull-down's release (own row) | top | transistors | at most 50 mV | 31.7 mV | ff_hot |
+| INL, endpoint fit | inl | transistors | at most 1 LSB | 0.123 LSB | ss_hot |
+| smallest step | inl | transistors | at least 0 LSB | 0.937 LSB | ss_hot |
+| DNL under mismatch, 30 samples | inl | transistors | at most 0.5 LSB | 0.198 LSB | ss_hot |
+| mid-code error with 3 sigma, 30 samples | inl | transistors | within 30 mV | 10.4 mV | ff_hot |
+| phase margin through string and tree | stab | transistors | at least 60 deg | 80.3 deg | ss_cold |
+| active supply current | power | transistors | at most 50 uA | 29.4 uA | tt |
+| power-down supply current | power | transistors | at most 1 uA | 0.979 uA | ff_hot |
+| reference current in power-down (own row) | power | transistors | at most 0.1 uA | 0.006 uA | ff_hot |
+| vout move while ready is high (own row) | code | transistors | at most 1.6 mV | 0.008 mV | tt |
+| ready lead after each code change (own row) | code | transistors | at least 0 ns | 10.5 ns | tt |
+| model wake-up against the transistors | model | model and transistors | at most 15 % | 2.9 % | ss_hot |
+| follower slew (own row) | model | transistors | at least 20 V/us | 25.2 V/us | ff_hot |
+| sequencer bench failures | seq | logic, RTL and gate netlist | 0 | 0 | |
+| unknown outputs after reset | seq | logic, RTL and gate netlist | 0 | 0 | |
+| routing and DRC violations of the sequencer | flow | routed sequencer | 0 | 0 | |
+| setup slack, slow and fast, 5 % derate | flow | routed sequencer | at least 0 ns | 13.15 ns | |
+| hold slack, slow and fast, 5 % derate | flow | routed sequencer | at least 0 ns | 0.201 ns | |
+| stretch: wake-up within 300 ns | top | transistors | at most 300 ns | 232.0 ns | ss_hot |
+| stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | transistors | at most 600 uVrms | 272.7 uVrms | tt |
 
 The drawn string is signed off on its own (`signoff/ondac_string.toml`, DRC,
-LVS and its rows on the extracted layout). In that CI run it ended
-`SIGNOFF PASS`: the largest tap INL under mismatch was 0.562 LSB (at most
-0.6, ss_cold, 30 samples) and the drop across S_top 0.241 mV (at most 0.25,
-ff_hot), both on the extracted layout. The planted fault of each
-configuration was caught.
+LVS and its rows on the extracted layout), and ended `SIGNOFF PASS` in the
+same CI run. The three planted faults of the macro's configuration (the
+tree on the code pins, a tail unit of the follower left out, and a
+sequencer whose change comparator leaves out the LSB) and the layout fault
+of the string's configuration were each caught.
 
-The power-down current meets its limit by only 2 %. The sequencer alone
-draws about 0.88 uA of it (doc/notes/powerdown-current.md).
+The power-down current meets its limit by only 2 %. The sequencer draws
+0.81 of the 0.97 uA at ff_hot (datasheet, section 5). The follower's A0 is
+27.0 to 29.9 dB over the locked corners (stab bench at 1 kHz), short of the
+published sizing's 34.8 dB, because M2's drain is its own gate in the
+follower (doc/notes/follower-gain.md). Its gain error is taken into the model
+and costs no row.
 
-The whole of CI took 20.3 to 22.5 minutes in four runs of the same decks
-(f64d170, 21e80ea, e411505 and 903b334), within its budget of 25. The top
-bench needs 32,000 to 34,500 Newton iterations and about 9,000 to 9,600 time
-points a corner, but its time varied from run to run with the load beside
-it, at 5.8 to 7.8 ms an iteration. It took 186 to 213 s a corner at e411505
-and 193 to 222 s at 21e80ea, within the budget of 4 minutes (240 s), but
-210 to 250 s at f64d170 (over at ss_hot) and 228 to 259 s at 903b334 (over at
-ff_hot, tt and fs_cold). The budget is therefore not met reliably. It stays
-listed in `signoff/pending`, and the runs behind it are in
-doc/notes/top-run-time.md.
-The model, the sequencer's model bench and reset test, and the flow are not
-built yet, and their rows are open in `signoff/pending`, so the macro's
-sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The whole of CI took 21.3 minutes, within its aim of 30. The top bench took
+204 to 219 s a corner in that run, with 9,000 to 9,600 time points and
+32,000 to 34,600 iterations, within the budget of 4 minutes (240 s). In four
+earlier CI runs of the same decks it took 186 to 259 s a corner, over the
+budget in two of them, so the budget is not met reliably and stays listed in
+`signoff/pending` with the runs behind it in doc/notes/top-run-time.md.
+
+The release bars were run once at commit 4bca035 on this machine
+(`signoff run signoff/ondac.toml --release`, same netlists and benches as
+e653075), and the run ended `SIGNOFF PASS`. No row of the specification or
+of the project stays unmet, so none is listed with attempts. Two items stay
+open in `signoff/pending` and are not rows: the offset trim of the buffer,
+which the specification places after the datasheet, and the top bench's run
+time above.
 
 ## 4 Use
 
@@ -136,15 +152,24 @@ The two commands below do all the set-up on a fresh machine.
 | `make` | builds the sequencer netlist and the string layout, and runs the main job, the whole macro's wake-up at tt on transistors |
 | `make test` | builds everything, runs pytest, the kit-rule script and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-Other targets are `make sizing` (lookup tables and the sizing table),
-`make layout` (writes `build/gds/ondac_string.gds`), `make kit-rules` and
-`make crossings` (block benches and the shortest whole-circuit wake-up at the
-crossings of the ranges, outside CI; results in `doc/crossings.rst`).
+Other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make sizing` | lookup tables and the sizing table |
+| `make layout` | writes `build/gds/ondac_string.gds` |
+| `make kit-rules` | the project's own measure of two kit rules on the drawn string |
+| `make crossings` | block benches and the shortest whole-circuit wake-up at the crossings of the ranges, outside CI; results in `doc/crossings.rst` |
+| `make steps` | the settling time of every code-to-code step through the model, outside CI; results in `doc/model_steps.rst` |
+| `make flow` | the sequencer through the kit's stock ORFS flow, as the flow bench runs it |
+| `make datasheet` | the datasheet's tables and plots from the last `signoff run signoff/ondac.toml`, after `make test` |
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off
 command), ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Yosys with
-read_slang, Icarus Verilog 13, KLayout's Python module in `PYTHON_EXE`, GNU
-make and Python 3 with numpy and pytest (installed by `make`). Only a run
+read_slang, Icarus Verilog 13, OpenROAD with the ORFS flow under
+`FLOW_HOME`, KLayout's Python module in `PYTHON_EXE`, GNU make and Python 3
+with numpy, matplotlib and pytest (installed by `make`). The flow's own
+`make lvs` is not used, because it fails as installed. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failed item is on the list of open items in `signoff/pending`.
 
@@ -153,10 +178,11 @@ every failed item is on the list of open items in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `ondac.spice`; `generate.py` types out the regular string and tree netlists |
-| `rtl/` | the sequencer in SystemVerilog, its Yosys script and the SPICE netlist writer |
+| `rtl/` | the sequencer in SystemVerilog, its Yosys script, the SPICE netlist writer and the real-number model |
+| `flow/` | the script, constraints and settings that run the sequencer through ORFS and time it |
 | `layout/` | the string's klayout.db script, its plot, and the kit-rule script |
-| `benches/` | ngspice decks named after the figures that the sign-off reads, and `measure.py` for settling and linearity |
+| `benches/` | ngspice decks named after the figures that the sign-off reads, `measure.py` for settling and linearity, the model bench and the sequencer's Icarus benches |
 | `sizing/` | gm/ID sweeps and the sizing script |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest of the sizing tables, the measurements, the sequencer, the layout and the kit rules; planted faults in `tests/faults/` |
-| `doc/` | sizing record, design review findings, crossing runs, layout plot and notes on design failures |
+| `doc/` | datasheet and its generator, sizing record, design review findings, crossing runs, code-step record, plots and notes on design failures |
