@@ -130,10 +130,12 @@ and costs no row.
 
 The whole of CI took 21.3 minutes, within its aim of 30. The top bench took
 204 to 219 s a corner in that run, with 9,000 to 9,600 time points and
-32,000 to 34,600 iterations, within the budget of 4 minutes (240 s). In four
-earlier CI runs of the same decks it took 186 to 259 s a corner, over the
-budget in two of them, so the budget is not met reliably and stays listed in
-`signoff/pending` with the runs behind it in doc/notes/top-run-time.md.
+32,000 to 34,600 iterations, within the budget of 4 minutes (240 s). The
+next CI run (d198ef4, documents only changed) took 20.9 minutes in all and
+180 to 197 s a corner. In four earlier CI runs of the same decks the top
+bench took 186 to 259 s a corner, over the budget in two of them, so the
+budget is not met reliably and stays listed in `signoff/pending` with the
+runs behind it in doc/notes/top-run-time.md.
 
 The release bars were run once at commit 4bca035 on this machine
 (`signoff run signoff/ondac.toml --release`, same netlists and benches as

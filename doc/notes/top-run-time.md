@@ -239,5 +239,7 @@ model bench, the flow and the fourth fault added) ran the top bench on the
 follower with its lengths chosen again for gain error. It took 9,009 to
 9,588 time points and 32,068 to 34,599 iterations a corner, and 204.2 s at
 ss_hot, 214.8 s at ss_cold, 214.9 s at ff_hot, 217.7 s at tt and 219.0 s at
-fs_cold, within the budget. Over five CI runs the budget was
-met in three and missed in two, so it stays listed.
+fs_cold, within the budget. The next CI run (commit d198ef4, documents
+only changed, 20.9 minutes in all) took the same time points and
+iterations in 179.9 to 196.6 s a corner. Over six CI runs the budget was met
+in four and missed in two, so it stays listed.
