@@ -6,15 +6,14 @@
 
 module tb_sequence;
 
-  // Slow-corner model. The follower bench at ss_hot fits a hold of 31.5 ns
-  // after the pull-down lets go, a slew of 0.0525 V/ns and a pole of
-  // 11.75 ns (unity gain at 14.5 MHz). The longest hold of the five corners
-  // is 38.5 ns (ss_cold) and the slowest pole 12.25 ns (ff_hot), so each
-  // value below is rounded outward from the worst corner.
-  parameter real GAIN_ERR      = -0.0558;
-  parameter real OFFSET_V      = 8.085e-3;
-  parameter real SLEW_V_PER_NS = 0.05;
-  parameter real TAU_NS        = 12.5;
+  // Slow-corner model, each value rounded outward from the worst of the five
+  // corners in the model bench (CI run at e653075): slew 25.2 V/us (ff_hot),
+  // pole 16.5 ns (ss_hot), delay 37.7 ns (ss_cold), gain error -5.31 % and
+  // offset +10.6 mV (ff_hot).
+  parameter real GAIN_ERR      = -0.054;
+  parameter real OFFSET_V      = 11.0e-3;
+  parameter real SLEW_V_PER_NS = 0.025;
+  parameter real TAU_NS        = 17.0;
   parameter real DELAY_NS      = 40.0;
   parameter real STEP_NS       = 0.05;
   parameter int  MIN_CHECKS    = 1_000_000;

@@ -105,3 +105,10 @@ step rows without. The code bench's lead of 10.5 ns is the window after a
 The top bench's ready lead fell by 36 ns at ss_hot, because f_u fell from
 14.5 to 8.0 MHz there (follower bench), and the wake-up stays set by the
 sequencer's ready.
+
+The sequencer bench's slow-corner model had been rounded outward from the
+first sizing (slew 0.05 V/ns, pole 12.5 ns), which the new follower no
+longer bounds: the model bench in the CI run at e653075 gave 25.2 V/us at
+ff_hot and 16.5 ns at ss_hot. Its parameters were rounded outward again from
+that run (0.025 V/ns, 17 ns, 40 ns delay), and the bench still counted no
+failure in `signoff sim signoff/ondac.toml seq`.
