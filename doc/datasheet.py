@@ -30,15 +30,15 @@ MODEL_FIGURES = [("gain_err_pct", "gain error", "%"), ("offset_mv", "offset", "m
                  ("settle_ns", "settling, transistors", "ns"),
                  ("model_settle_ns", "settling, model", "ns"), ("wakeup_err_pct", "model error", "%")]
 SOURCES = {
-    "top": "transistors, extracted string",
-    "code": "transistors, extracted string",
-    "inl": "transistors, extracted string",
-    "stab": "transistors, extracted string",
-    "power": "transistors, extracted string",
-    "noise": "transistors, extracted string (.noise)",
-    "model": "model against transistors, extracted string",
+    "top": "schematic blocks, extracted string",
+    "code": "schematic blocks, extracted string",
+    "inl": "schematic blocks, extracted string",
+    "stab": "schematic blocks, extracted string",
+    "power": "schematic blocks, extracted string",
+    "noise": "schematic blocks, extracted string, .noise",
+    "model": "model against schematic blocks, extracted string",
     "seq": "logic, RTL and gate netlist in Icarus",
-    "flow": "routed sequencer (ORFS)",
+    "flow": "routed sequencer layout (ORFS)",
 }
 POWERDOWN = [("seq_na", "sequencer"), ("string_na", "string, S_top and its inverter"),
              ("tree_na", "tree"), ("ota_na", "follower"), ("bias_na", "bias block and ibias pin"),

@@ -11,7 +11,8 @@ MIM capacitors and standard cells. It sets the reference of a buck
 converter's error amplifier and is switched off between set-point updates.
 From the release of power-down its output comes within half an LSB (1.6 mV)
 of the code's level in 153 to 189 ns over the corners (the model bench's
-whole-circuit run, section 8), and the ready flag rises after a fixed count
+whole-circuit run, schematic blocks with the extracted string, in the run of
+section 4), and the ready flag rises after a fixed count
 of clock edges, about 232 ns, that lies beyond that settling (section 4).
 
 A string of 64 rhigh units between the reference taps gives the 64 levels.
@@ -146,7 +147,7 @@ In power-down the sequencer holds every register in reset and its clock
 gate still, the string, the bias and the follower are switched off, and
 vout is pulled to vss. The current that remains is leakage. The table gives it block
 by block from an operating point of the pd_blocks bench (clock stopped low,
-code 32, transistors with the extracted string), where each block takes vdd
+code 32, schematic blocks with the extracted string), where each block takes vdd
 through its own source. The power row of section 4 is a transient average
 with the clock running, so it reads slightly higher.
 
@@ -197,7 +198,8 @@ sizings in the sizing script with the headroom and pole limits held found
 at best 29.3 dB at every corner, at 2.8 pF and about 910 ns of wake-up. The
 gain error and offset of the follower alone (sizing script) and of the whole
 static path with the string's share (inl bench, nominal devices, schematic
-blocks with the extracted string, run with ``signoff sim`` at each corner)
+blocks with the extracted string, run with ``signoff sim`` at each corner
+on the follower of commit b557092)
 are given below, with the first choice's inl figures in parentheses.
 
 =========  ===============  ==============  ===============  ==============  =================
@@ -213,7 +215,9 @@ ff_hot     27.8 to 28.3 dB  -3.68 %         -5.31 (-6.25) %  +10.84 mV       +10
 
 At tt the string's share of the inl bench's gain error is -1.40 %, the drop
 across the two 1 kOhm reference resistors, which the follower cannot remove.
-The whole-circuit error fell from 17.0 to 10.5 mV at ff_hot (top bench).
+The whole-circuit error at ff_hot fell from 17.0 mV (top bench, CI run at
+commit 21e80ea) to 10.5 mV (section 4), both on the schematic blocks with
+the extracted string.
 
 8 Model
 =======
@@ -242,7 +246,7 @@ is recorded in ONDAC model code steps, with the tt parameters.
 ================
 
 The wake-up at code 63 at every corner is shown below, from the model
-bench's whole-circuit run (transistors, extracted string) and the model with
+bench's whole-circuit run (schematic blocks, extracted string) and the model with
 that corner's parameters. The dip after the pull-down lets go is the charge
 of the output switch, which conducts only once the amplifier node has risen
 by a threshold.
@@ -250,14 +254,15 @@ by a threshold.
 .. image:: figures/wakeup.png
 
 The INL and DNL at every corner with nominal devices are shown below, from
-the inl bench (transistors, extracted string).
+the inl bench (schematic blocks, extracted string), in the run of section 4.
 
 .. image:: figures/inl_dnl.png
 
 The loop gain of the follower, broken at the gate of M2 by a series source
 and fed through the string and tree, is shown below at codes 0, 32 and 63
 at tt and ss_cold, where the phase margin is lowest, from the stab bench
-(transistors, extracted string). The phase is that of the loop gain, so the
+(schematic blocks, extracted string), in the run of section 4. The phase
+is that of the loop gain, so the
 phase margin is 180 degrees less its magnitude at the crossover.
 
 .. image:: figures/loop.png

@@ -198,8 +198,10 @@ first cut (schematic netlists, string not yet drawn).
        ff_hot.
      - moderate
      - The pair went to 3.5 / 4 um and the mirror to 104 / 0.5 um, with
-       410 fF. A0 is 26.6 to 29.8 dB in the sizing script, and the inl
-       bench gives -5.31 % at ff_hot, the string's share included. The
+       410 fF. A0 is 26.6 to 29.8 dB in the sizing script (lookup
+       tables), and the inl bench (``signoff sim``, schematic blocks with
+       the extracted string) gives -5.31 % at ff_hot, the string's share
+       included. The
        34.8 dB of the published sizing is out of reach, because M2 runs at
        VDS = VGS, where the lv NMOS gives 30 to 35 dB even at 8 um
        (doc/notes/follower-gain.md).

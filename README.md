@@ -46,7 +46,8 @@ gain, the endpoint INL of the follower error, the pole ratios and the wake-up
 budget at every corner and crossing. The lengths were then chosen again for
 the gain error. The published sizing's A0 of 34.8 dB is out of reach here,
 because M2's drain is its own gate in the follower, and A0 rose from 24.3 to
-26.6 dB at the worst corner (sizing script). `doc/sizing.rst` tabulates what
+26.6 dB at the worst corner or crossing (sizing script on the kit's gm/ID
+tables, a model of the devices and not a circuit run). `doc/sizing.rst` tabulates what
 changed from the published sizing and why, and `doc/datasheet.rst` is the
 datasheet.
 
@@ -90,29 +91,29 @@ gives every row at every corner from the same run.
 
 | row | bench | source | limit | worst | where |
 |---|---|---|---|---|---|
-| wake-up from pd release at codes 63 and 32 | top | transistors | at most 1000 ns | 232.0 ns | ss_hot |
-| ready lead over settling | top | transistors | at least 0 ns | 42.6 ns | ss_hot |
-| whole-circuit error at the checkpoints | top | transistors | at most 30 mV | 10.5 mV (4.9 mV at tt) | ff_hot |
-| vout held from pd release to the pull-down's release (own row) | top | transistors | at most 50 mV | 31.7 mV | ff_hot |
-| INL, endpoint fit | inl | transistors | at most 1 LSB | 0.123 LSB | ss_hot |
-| smallest step | inl | transistors | at least 0 LSB | 0.937 LSB | ss_hot |
-| DNL under mismatch, 30 samples | inl | transistors | at most 0.5 LSB | 0.198 LSB | ss_hot |
-| mid-code error with 3 sigma, 30 samples | inl | transistors | within 30 mV | 10.4 mV | ff_hot |
-| phase margin through string and tree | stab | transistors | at least 60 deg | 80.3 deg | ss_cold |
-| active supply current | power | transistors | at most 50 uA | 29.4 uA | tt |
-| power-down supply current | power | transistors | at most 1 uA | 0.979 uA | ff_hot |
-| reference current in power-down (own row) | power | transistors | at most 0.1 uA | 0.006 uA | ff_hot |
-| vout move while ready is high (own row) | code | transistors | at most 1.6 mV | 0.008 mV | tt |
-| ready lead after each code change (own row) | code | transistors | at least 0 ns | 10.5 ns | tt |
-| model wake-up against the transistors | model | model and transistors | at most 15 % | 2.9 % | ss_hot |
-| follower slew (own row) | model | transistors | at least 20 V/us | 25.2 V/us | ff_hot |
+| wake-up from pd release at codes 63 and 32 | top | schematic, extracted string | at most 1000 ns | 232.0 ns | ss_hot |
+| ready lead over settling | top | schematic, extracted string | at least 0 ns | 42.6 ns | ss_hot |
+| whole-circuit error at the checkpoints | top | schematic, extracted string | at most 30 mV | 10.5 mV (4.9 mV at tt) | ff_hot |
+| vout held from pd release to the pull-down's release (own row) | top | schematic, extracted string | at most 50 mV | 31.7 mV | ff_hot |
+| INL, endpoint fit | inl | schematic, extracted string | at most 1 LSB | 0.123 LSB | ss_hot |
+| smallest step | inl | schematic, extracted string | at least 0 LSB | 0.937 LSB | ss_hot |
+| DNL under mismatch, 30 samples | inl | schematic, extracted string | at most 0.5 LSB | 0.198 LSB | ss_hot |
+| mid-code error with 3 sigma, 30 samples | inl | schematic, extracted string | within 30 mV | 10.4 mV | ff_hot |
+| phase margin through string and tree | stab | schematic, extracted string | at least 60 deg | 80.3 deg | ss_cold |
+| active supply current | power | schematic, extracted string | at most 50 uA | 29.4 uA | tt |
+| power-down supply current | power | schematic, extracted string | at most 1 uA | 0.979 uA | ff_hot |
+| reference current in power-down (own row) | power | schematic, extracted string | at most 0.1 uA | 0.006 uA | ff_hot |
+| vout move while ready is high (own row) | code | schematic, extracted string | at most 1.6 mV | 0.008 mV | tt |
+| ready lead after each code change (own row) | code | schematic, extracted string | at least 0 ns | 10.5 ns | tt |
+| model wake-up against the transistors | model | model against schematic, extracted string | at most 15 % | 2.9 % | ss_hot |
+| follower slew (own row) | model | schematic, extracted string | at least 20 V/us | 25.2 V/us | ff_hot |
 | sequencer bench failures | seq | logic, RTL and gate netlist | 0 | 0 | |
 | unknown outputs after reset | seq | logic, RTL and gate netlist | 0 | 0 | |
-| routing and DRC violations of the sequencer | flow | routed sequencer | 0 | 0 | |
-| setup slack, slow and fast, 5 % derate | flow | routed sequencer | at least 0 ns | 13.15 ns | |
-| hold slack, slow and fast, 5 % derate | flow | routed sequencer | at least 0 ns | 0.201 ns | |
-| stretch: wake-up within 300 ns | top | transistors | at most 300 ns | 232.0 ns | ss_hot |
-| stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | transistors | at most 600 uVrms | 272.7 uVrms | tt |
+| routing and DRC violations of the sequencer | flow | routed sequencer layout | 0 | 0 | |
+| setup slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 13.15 ns | |
+| hold slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 0.201 ns | |
+| stretch: wake-up within 300 ns | top | schematic, extracted string | at most 300 ns | 232.0 ns | ss_hot |
+| stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | schematic, extracted string | at most 600 uVrms | 272.7 uVrms | tt |
 
 The drawn string is signed off on its own (`signoff/ondac_string.toml`, DRC,
 LVS and its rows on the extracted layout), and ended `SIGNOFF PASS` in the
@@ -122,8 +123,11 @@ sequencer whose change comparator leaves out the LSB) and the layout fault
 of the string's configuration were each caught.
 
 The power-down current meets its limit by only 2 %. The sequencer draws
-0.81 of the 0.97 uA at ff_hot (datasheet, section 5). The follower's A0 is
-27.0 to 29.9 dB over the locked corners (stab bench at 1 kHz), short of the
+0.81 of the 0.97 uA at ff_hot (`signoff sim` of the pd_blocks bench at
+e653075, an operating point of the schematic blocks with the extracted
+string, datasheet section 5). The follower's A0 is 27.0 to 29.9 dB over the
+locked corners (`signoff sim` of the stab bench at 1 kHz, schematic blocks
+with the extracted string, on the follower of b557092), short of the
 published sizing's 34.8 dB, because M2's drain is its own gate in the
 follower (doc/notes/follower-gain.md). Its gain error is taken into the model
 and costs no row.
