@@ -282,4 +282,4 @@ shown below. The rest of the macro is not drawn.
 
 An offset trim of the buffer is not built. The top bench's run time of at
 most 4 minutes a corner, a budget of the project's plan and not a row, was
-missed in two of five CI runs and stays listed in ``signoff/pending``.
+missed in two of seven CI runs and stays listed in ``signoff/pending``.

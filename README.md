@@ -87,7 +87,9 @@ figures are from the kit's devices with the string's extracted layout and
 the schematic netlists of the other blocks, with estimated wire loads, so
 the sign-off labels them "schematic". The worst value over the corners that
 each row names is given with its corner. The datasheet (`doc/datasheet.rst`)
-gives every row at every corner from the same run.
+gives every row at every corner from the CI run at 3fe0ca6, which changed
+tests, documents and the sequencer bench's model parameters only and gave
+the same figures.
 
 | row | bench | source | limit | worst | where |
 |---|---|---|---|---|---|
@@ -135,8 +137,8 @@ and costs no row.
 The whole of CI took 21.3 minutes, within its aim of 30. The top bench took
 204 to 219 s a corner in that run, with 9,000 to 9,600 time points and
 32,000 to 34,600 iterations, within the budget of 4 minutes (240 s). The
-next CI run (d198ef4, documents only changed) took 20.9 minutes in all and
-180 to 197 s a corner. In four earlier CI runs of the same decks the top
+next CI runs took 20.9 minutes in all and 180 to 197 s a corner (d198ef4,
+documents only changed), and 23.8 minutes and 198 to 213 s (3fe0ca6). In four earlier CI runs of the same decks the top
 bench took 186 to 259 s a corner, over the budget in two of them, so the
 budget is not met reliably and stays listed in `signoff/pending` with the
 runs behind it in doc/notes/top-run-time.md.

@@ -241,5 +241,7 @@ follower with its lengths chosen again for gain error. It took 9,009 to
 ss_hot, 214.8 s at ss_cold, 214.9 s at ff_hot, 217.7 s at tt and 219.0 s at
 fs_cold, within the budget. The next CI run (commit d198ef4, documents
 only changed, 20.9 minutes in all) took the same time points and
-iterations in 179.9 to 196.6 s a corner. Over six CI runs the budget was met
-in four and missed in two, so it stays listed.
+iterations in 179.9 to 196.6 s a corner, and the run at 3fe0ca6 (tests,
+documents and the sequencer bench's model changed, 23.8 minutes in all) in
+198.1 to 213.4 s. Over seven CI runs the budget was met in five and missed
+in two, so it stays listed.
