@@ -6,6 +6,7 @@
 .include ondac_tree.spice
 .include ondac_ota.spice
 .include ondac_bias.spice
+.include ondac_pgate.spice
 .include ../build/seq/ondac_seq.spice
 
 * --------------------------------------------------------------------------
@@ -43,10 +44,15 @@ xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 * --------------------------------------------------------------------------
 .subckt ondac vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd vss
 
+* The sequencer runs on the gated rail vdd_g. The power gate holds it in
+* reset until the rail is up, and its outputs at their power-down levels.
+xpg   pd clk vdd_g seq_pd seq_clk en_bias en_str en_buf ready
++ code0 code1 code2 code3 code4 code5 pull_dn_seq pull_dn vdd vss ondac_pgate
+
 * The tree takes the registered code: it loads only on an edge that found
 * the pins equal over a whole period (rtl/ondac_seq.sv)
-xseq  clk pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
-+ en_bias en_str en_buf pull_dn ready vdd vss ondac_seq
+xseq  seq_clk seq_pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
++ en_bias en_str en_buf pull_dn_seq ready vdd_g vss ondac_seq
 
 xcore vref_hi vref_lo ibias code0 code1 code2 code3 code4 code5
 + en_bias en_str en_buf pull_dn vout vout vdd vss ondac_core

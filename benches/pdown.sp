@@ -1,0 +1,59 @@
+ONDAC pdown bench: supply and pin current of the macro in power-down
+* ==========================================================================
+* pdown.sp    power-down current, clock running
+* ==========================================================================
+.include ../ip/ondac.spice
+.include fixture.spice
+
+.param tclk  = {1/fclk}
+.param tstop = {6*tclk}
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vvdd   vdd    0 {vdd}
+vdrv   vdrv   0 {vdd}
+vhi    hi_src 0 {vref_hi}
+rhi    hi_src vref_hi {rref}
+vlo    lo_src 0 {vref_lo}
+rlo    lo_src vref_lo {rref}
+xib    ibias_m vdrv bench_ibias
+vib    ibias_m ibias 0
+
+* --------------------------------------------------------------------------
+* Power-down, clock running, code 63
+* --------------------------------------------------------------------------
+* The d pins sit high, where every input gate of the unpowered cells has
+* the full supply across its oxide.
+vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
+vpd    pd    0 {vdd}
+vdhi   dhi   0 {vdd}
+
+* --------------------------------------------------------------------------
+* Macro and its loads
+* --------------------------------------------------------------------------
+xdut   vref_hi vref_lo ibias dhi dhi dhi dhi dhi dhi pd clk vout ready vdd 0 ondac
+cload  vout 0 {cload}
+xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
+
+.save i(vvdd) i(vib) i(vhi) i(vlo) i(vclk) i(vpd) i(vdhi) v(xdut.vdd_g) v(vout)
+.option klu
+.tran 1n {tstop}
+
+* Five whole clock periods after the first
+.meas tran ivdd avg i(vvdd) from={tclk} to={tstop}
+.meas tran iib  avg i(vib)  from={tclk} to={tstop}
+.meas tran ihi  avg i(vhi)  from={tclk} to={tstop}
+.meas tran ilo  avg i(vlo)  from={tclk} to={tstop}
+.meas tran iclk avg i(vclk) from={tclk} to={tstop}
+.meas tran ipd  avg i(vpd)  from={tclk} to={tstop}
+.meas tran id   avg i(vdhi) from={tclk} to={tstop}
+.meas tran rail avg v(xdut.vdd_g) from={tclk} to={tstop}
+.meas tran vout_pd avg v(vout) from={tclk} to={tstop}
+
+* The pins' current counts, so input leakage into the unpowered cells shows.
+.meas tran pin_leak_na param='(abs(iclk) + abs(ipd) + abs(id)) * 1e9'
+.meas tran idd_pd_ua   param='(-ivdd + iib + abs(ihi) + abs(ilo) + abs(iclk) + abs(ipd) + abs(id)) * 1e6'
+.meas tran rail_pd_mv  param='rail * 1e3'
+.meas tran vout_pd_mv  param='vout_pd * 1e3'
+.end
