@@ -11,7 +11,8 @@ ONDAC power-down current by block
 * Each block of the core takes vdd through its own 0 V source. The blocks
 * are wired as in ondac_core.
 vvdd   vdd     0 {vdd}
-vseq   vdd     vdd_seq  0
+vpg    vdd     vdd_pg   0
+vrail  vdd_g   vdd_seq  0
 vinv   vdd     vdd_inv  0
 vstr   vdd     vdd_str  0
 vtree  vdd     vdd_tree 0
@@ -36,8 +37,10 @@ vd0    dlo 0 0
 * --------------------------------------------------------------------------
 * Blocks
 * --------------------------------------------------------------------------
-xseq   clk pd dlo dlo dlo dlo dlo d5 c0 c1 c2 c3 c4 c5
-+ en_bias en_str en_buf pull_dn ready vdd_seq 0 ondac_seq
+xpg    pd clk vdd_g seq_pd seq_clk en_bias_seq en_str_seq en_buf_seq
++ en_bias en_str en_buf ready c0 c1 c2 c3 c4 c5 pull_dn_seq pull_dn vdd_pg 0 ondac_pgate
+xseq   seq_clk seq_pd dlo dlo dlo dlo dlo d5 c0 c1 c2 c3 c4 c5
++ en_bias_seq en_str_seq en_buf_seq pull_dn_seq ready vdd_seq 0 ondac_seq
 xinv   en_str_b en_str vdd_inv 0 sg13g2_inv_1
 xstr   vref_hi vref_lo en_str_b
 + t1  t2  t3  t4  t5  t6  t7  t8  t9  t10 t11 t12 t13 t14 t15 t16
@@ -60,14 +63,19 @@ cload  vout 0 {cload}
 * --------------------------------------------------------------------------
 .control
 op
-let seq_na    = i(vseq) * 1e9
+* The header's current is the gated cells' leakage, one path in series.
+let seq_na    = i(vrail) * 1e9
+let gate_na   = (i(vpg) - i(vrail)) * 1e9
+let pin_na    = (abs(i(vpd)) + abs(i(vclk)) + abs(i(vd5)) + abs(i(vd0))) * 1e9
 let string_na = (i(vstr) + i(vinv)) * 1e9
 let tree_na   = i(vtree) * 1e9
 let ota_na    = i(vota) * 1e9
 let bias_na   = (i(vbias) + i(vib)) * 1e9
 let ref_na    = (abs(i(vhi)) + abs(i(vlo))) * 1e9
-let total_na  = seq_na + string_na + tree_na + ota_na + bias_na + ref_na
+let total_na  = seq_na + gate_na + pin_na + string_na + tree_na + ota_na + bias_na + ref_na
 echo "seq_na = $&seq_na"
+echo "gate_na = $&gate_na"
+echo "pin_na = $&pin_na"
 echo "string_na = $&string_na"
 echo "tree_na = $&tree_na"
 echo "ota_na = $&ota_na"

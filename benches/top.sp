@@ -8,14 +8,18 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 * --------------------------------------------------------------------------
 * Timeline
 * --------------------------------------------------------------------------
-* Wake-ups at code 63 and code 32, each just after and just before a
-* rising clock edge, then code steps 0, 21, 42, 63 while awake, then pd.
-.param tclk = {1/fclk}
-.param tw1 = {2*tclk + 3n}    tp1 = {tw1 + 770n}
-.param tw2 = {29*tclk - 3n}   tp2 = {tw2 + 400n}
+* Wake-ups at code 63 and code 32, each letting the clock in just after
+* and just before a rising clock edge, then code steps 0, 21, 42, 63 while
+* awake, then pd. The clock reaches the sequencer only when the power gate
+* releases its reset, trail after pd falls, so each release comes trail
+* earlier. The control block measures trail at the corner first.
+.param tclk  = {1/fclk}
+.param trail = 2n
+.param tw1 = {2*tclk + 3n - trail}    tp1 = {tw1 + 770n}
+.param tw2 = {29*tclk - 3n - trail}   tp2 = {tw2 + 400n}
 .param tc0 = {tp2 + 50n}
-.param tw3 = {45*tclk + 3n}   tp3 = {tw3 + 400n}
-.param tw4 = {60*tclk - 3n}
+.param tw3 = {45*tclk + 3n - trail}   tp3 = {tw3 + 400n}
+.param tw4 = {60*tclk - 3n - trail}
 .param tc1 = {tw4 + 400n}     tc2 = {tc1 + 400n}
 .param tc3 = {tc2 + 400n}     tc4 = {tc3 + 400n}
 .param tp4 = {tc4 + 400n}     tstop = {tp4 + 60n}
@@ -62,6 +66,7 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
++ v(vdd) v(xdut.seq_pd)
 * Fast pin ramps put a breakpoint where the input cells switch, and
 * with them the run holds at every corner with reltol 1e-3 and the default
 * trtol, at a quarter of the time points of reltol 1e-4 and trtol 1.
@@ -72,6 +77,21 @@ xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* Rail-up delay: pd release to the sequencer's reset release. This run
+* stops as soon as the reset has let go, since only its delay is needed.
+stop when v(xdut.seq_pd) < 0.4
+tran 1n 90n
+let half = v(vdd)[0] / 2
+meas tran t_pd    when v(pd)=$&half fall=1
+meas tran t_reset when v(xdut.seq_pd)=$&half fall=1
+let delay = t_reset - t_pd
+let delay_ns = delay * 1e9
+echo "rail_delay_ns = $&delay_ns"
+delete all
+alterparam trail = $&delay
+reset
+
 run
 rusage trantime tranpoints traniter tranaccept tranrejected
 wrdata top.dat v(vout) v(ready) v(pd) v(xdut.pull_dn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

@@ -2,8 +2,9 @@
 * ondac_pgate.spice    sequencer power gate, reset hold and isolation
 * ==========================================================================
 
-.subckt ondac_pgate pd clk vdd_g seq_pd seq_clk en_bias en_str en_buf ready
-+ code0 code1 code2 code3 code4 code5 pull_dn_seq pull_dn vdd vss
+.subckt ondac_pgate pd clk vdd_g seq_pd seq_clk en_bias_seq en_str_seq en_buf_seq
++ en_bias en_str en_buf ready code0 code1 code2 code3 code4 code5 pull_dn_seq pull_dn
++ vdd vss
 
 * Every gate here stays on vdd in power-down, so its off devices are sized
 * for leakage at ff_hot. The kit's NMOS leaks least at 0.13 um (1.7 nA at
@@ -85,13 +86,46 @@ xckn2  clk_n   seq_pd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p 
 xcon   seq_clk clk_n   vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcop   seq_clk clk_n   vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* Enable gates
+* The enables switch the bias and the follower's tail, so they are driven
+* again from vdd. The gated rail dips by up to 10 % on a clock edge, and
+* enables taken from it moved vout by 1.7 mV while ready was high (top
+* bench at tt). Each is the AND of the sequencer's enable and iso_b, and
+* with iso_b low its NAND has no path to vss, whatever the unpowered
+* output does.
+xisn   iso_b   seq_pd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xisp   iso_b   seq_pd  vdd   vdd  sg13_lv_pmos w=1u   l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+xebp1  eb_n    en_bias_seq vdd vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xebp2  eb_n    iso_b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xebn1  eb_n    en_bias_seq ebm vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xebn2  ebm     iso_b   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xebon  en_bias eb_n    vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xebop  en_bias eb_n    vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+xesp1  es_n    en_str_seq vdd vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xesp2  es_n    iso_b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xesn1  es_n    en_str_seq esm vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xesn2  esm     iso_b   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xeson  en_str  es_n    vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xesop  en_str  es_n    vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+xeup1  eu_n    en_buf_seq vdd vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xeup2  eu_n    iso_b   vdd   vdd  sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xeun1  eu_n    en_buf_seq eum vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xeun2  eum     iso_b   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xeuon  en_buf  eu_n    vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xeuop  en_buf  eu_n    vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
 * Low clamps
-* Outputs that are low in power-down are clamped on their lines. Only a
-* collapsed rail drives them then, and a line pulled low cannot forward-bias
-* the gated PMOS drains into their well.
-xcl_eb  en_bias seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcl_es  en_str  seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcl_eu  en_buf  seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The code and ready are clamped low on their lines, and so are the
+* sequencer's own enables ahead of their gates, so no input of the macro
+* floats in power-down. The tree's inverters restore the code's levels.
+* Only a collapsed rail drives these lines in power-down, and a line pulled
+* low cannot forward-bias the gated PMOS drains into their well.
+xcl_eb  en_bias_seq seq_pd vss vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcl_es  en_str_seq  seq_pd vss vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcl_eu  en_buf_seq  seq_pd vss vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcl_rd  ready   seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcl_c0  code0   seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xcl_c1  code1   seq_pd vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
