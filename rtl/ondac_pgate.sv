@@ -1,0 +1,73 @@
+// ==========================================================================
+// ondac_pgate.sv    logic model of the sequencer's power gate
+// ==========================================================================
+
+`timescale 1ns / 1ps
+
+// Slowest rail and latest reset release of the pgate bench's transistor runs
+// (tt, ss_cold, fs_cold and ff_hot), both from the fall of pd.
+module ondac_pgate #(
+  parameter real RAIL_NS  = 1.0,
+  parameter real RESET_NS = 2.3
+) (
+  input  logic       pd,
+  input  logic       clk,
+  input  logic [5:0] d,
+  output logic       rail_up,
+  output logic       seq_pd,
+  output logic       seq_clk,
+
+  // sequencer's inputs as its cells on vdd_g take them
+  output logic       cell_pd,
+  output logic       cell_clk,
+  output logic [5:0] cell_d,
+
+  // sequencer's outputs
+  input  logic [5:0] code_seq,
+  input  logic       en_bias_seq,
+  input  logic       en_str_seq,
+  input  logic       en_buf_seq,
+  input  logic       pull_dn_seq,
+  input  logic       ready_seq,
+
+  // isolated outputs
+  output logic [5:0] code,
+  output logic       en_bias,
+  output logic       en_str,
+  output logic       en_buf,
+  output logic       pull_dn,
+  output logic       ready
+);
+
+  if (RESET_NS <= RAIL_NS) begin : check_delays
+    $error("RESET_NS must exceed RAIL_NS");
+  end
+
+  // ------------------------------------------------------------------------
+  // Rail, reset hold and clock hold
+  // ------------------------------------------------------------------------
+
+  // The delays are inertial, so a pd pulse shorter than one cancels it. The
+  // rail is taken as down from the rise of pd, although it decays slowly,
+  // because nothing on it may be relied on until the next reset.
+  assign #(RAIL_NS, 0)  rail_up = ~pd;
+  assign #(0, RESET_NS) seq_pd  = pd;
+  assign seq_clk = clk | seq_pd;
+
+  // Unpowered cells
+  assign cell_pd  = rail_up ? seq_pd  : 1'bx;
+  assign cell_clk = rail_up ? seq_clk : 1'bx;
+  assign cell_d   = rail_up ? d       : 6'bx;
+
+  // ------------------------------------------------------------------------
+  // Isolation
+  // ------------------------------------------------------------------------
+
+  assign en_bias = (rail_up ? en_bias_seq : 1'bx) & ~seq_pd;
+  assign en_str  = (rail_up ? en_str_seq  : 1'bx) & ~seq_pd;
+  assign en_buf  = (rail_up ? en_buf_seq  : 1'bx) & ~seq_pd;
+  assign ready   = (rail_up ? ready_seq   : 1'bx) & ~seq_pd;
+  assign code    = (rail_up ? code_seq    : 6'bx) & ~{6{seq_pd}};
+  assign pull_dn = (rail_up ? pull_dn_seq : 1'bx) | seq_pd;
+
+endmodule
