@@ -37,16 +37,54 @@ module ondac_model #(
   real        released;
   logic       held = 1'b1;
 
+  // sequencer on the gated rail
+  logic       rail_up;
+  logic       seq_pd;
+  logic       seq_clk;
+  logic       cell_pd;
+  logic       cell_clk;
+  logic [5:0] cell_d;
+  logic [5:0] code_seq;
+  logic       en_bias_seq;
+  logic       en_str_seq;
+  logic       en_buf_seq;
+  logic       pull_dn_seq;
+  logic       ready_seq;
+
+  ondac_pgate gate (
+    .pd          (pd),
+    .clk         (clk),
+    .d           (d),
+    .rail_up     (rail_up),
+    .seq_pd      (seq_pd),
+    .seq_clk     (seq_clk),
+    .cell_pd     (cell_pd),
+    .cell_clk    (cell_clk),
+    .cell_d      (cell_d),
+    .code_seq    (code_seq),
+    .en_bias_seq (en_bias_seq),
+    .en_str_seq  (en_str_seq),
+    .en_buf_seq  (en_buf_seq),
+    .pull_dn_seq (pull_dn_seq),
+    .ready_seq   (ready_seq),
+    .code        (code),
+    .en_bias     (en_bias),
+    .en_str      (en_str),
+    .en_buf      (en_buf),
+    .pull_dn     (pull_dn),
+    .ready       (ready)
+  );
+
   ondac_seq seq (
-    .clk     (clk),
-    .pd      (pd),
-    .d       (d),
-    .code    (code),
-    .en_bias (en_bias),
-    .en_str  (en_str),
-    .en_buf  (en_buf),
-    .pull_dn (pull_dn),
-    .ready   (ready)
+    .clk     (cell_clk),
+    .pd      (cell_pd),
+    .d       (cell_d),
+    .code    (code_seq),
+    .en_bias (en_bias_seq),
+    .en_str  (en_str_seq),
+    .en_buf  (en_buf_seq),
+    .pull_dn (pull_dn_seq),
+    .ready   (ready_seq)
   );
 
   // ------------------------------------------------------------------------

@@ -13,6 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl" / "ondac_model.sv"
+GATE = ROOT / "rtl" / "ondac_pgate.sv"
 SEQUENCER = ROOT / "rtl" / "ondac_seq.sv"
 WAKE_BENCH = ROOT / "benches" / "model" / "tb_wake.sv"
 STEPS_BENCH = ROOT / "benches" / "model" / "tb_steps.sv"
@@ -78,7 +79,7 @@ def simulate(folder, bench, top, options=()):
     need("iverilog")
     need("vvp")
     run(["iverilog", "-g2012", "-gno-specify", *options, "-s", top, "-o", "case.vvp",
-         str(bench), str(MODEL), str(SEQUENCER), *map(str, CELL_MODELS)], folder)
+         str(bench), str(MODEL), str(GATE), str(SEQUENCER), *map(str, CELL_MODELS)], folder)
     output = run(["vvp", "-n", "case.vvp"], folder)
     values = {}
     for name, word in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
@@ -205,7 +206,7 @@ def test_wake_bench_fails_without_settling(tmp_path):
     need("iverilog")
     need("vvp")
     run(["iverilog", "-g2012", "-gno-specify", "-Ptb_wake.TAU_NS=2000.0", "-s", "tb_wake", "-o", "case.vvp",
-         str(WAKE_BENCH), str(MODEL), str(SEQUENCER), *map(str, CELL_MODELS)], tmp_path)
+         str(WAKE_BENCH), str(MODEL), str(GATE), str(SEQUENCER), *map(str, CELL_MODELS)], tmp_path)
     result = subprocess.run(["vvp", "-n", "case.vvp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0, result.stdout
     assert "settle_ns" not in result.stdout

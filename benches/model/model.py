@@ -134,7 +134,7 @@ def model_settling(folder, parameters):
             raise MeasureError(f"{tool} is not on PATH")
     defines = [f"-Ptb_wake.{name}={value:.9g}" for name, value in parameters.items()]
     sources = [ROOT / "benches" / "model" / "tb_wake.sv", ROOT / "rtl" / "ondac_model.sv",
-               ROOT / "rtl" / "ondac_seq.sv"] + CELL_MODELS
+               ROOT / "rtl" / "ondac_pgate.sv", ROOT / "rtl" / "ondac_seq.sv"] + CELL_MODELS
     compiled = folder / "tb_wake.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-s", "tb_wake", "-o", str(compiled)] + defines
                            + [str(source) for source in sources], capture_output=True, text=True)

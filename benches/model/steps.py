@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "rtl" / "ondac_model.sv"
+GATE = ROOT / "rtl" / "ondac_pgate.sv"
 SEQUENCER = ROOT / "rtl" / "ondac_seq.sv"
 BENCH = ROOT / "benches" / "model" / "tb_steps.sv"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
@@ -56,7 +57,7 @@ def compile_bench(values, phase, steps, folder):
     options += [f"-Ptb_steps.PHASE_NS={phase!r}", f"-Ptb_steps.STEPS={steps}"]
     result = subprocess.run(
         ["iverilog", "-g2012", "-gno-specify", *options, "-o", "steps.vvp", str(BENCH), str(MODEL),
-         str(SEQUENCER), str(CELLS / "sg13g2_stdcell.v"), str(CELLS / "sg13g2_udp.v")],
+         str(GATE), str(SEQUENCER), str(CELLS / "sg13g2_stdcell.v"), str(CELLS / "sg13g2_udp.v")],
         cwd=folder, capture_output=True, text=True)
     if result.returncode:
         errors = [line for line in result.stderr.splitlines() if "sorry: ifnone" not in line]

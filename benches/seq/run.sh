@@ -37,7 +37,7 @@ declare -A sequencer=([rtl]="$root/rtl/ondac_seq.sv" [cells]="$work/seq_cells.v"
 # timing is dropped and only their function is simulated.
 compile() {
   iverilog -g2012 -gno-specify -o "$1_$2.vvp" "$root/benches/seq/$1.sv" \
-    "$root/rtl/ondac_model.sv" "${sequencer[$2]}" \
+    "$root/rtl/ondac_model.sv" "$root/rtl/ondac_pgate.sv" "${sequencer[$2]}" \
     "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" >"$1_$2.compile.log" 2>&1 \
     || { grep -v "sorry: ifnone" "$1_$2.compile.log" >&2; fail "$1 does not compile on the $2 sequencer"; }
 }

@@ -24,7 +24,8 @@ module tb_sequence;
   localparam real BAND_V  = 1.6e-3;
 
   // Rising edges of a running clock by which ready must be high: the eighth
-  // after pd release, the ninth after the last change of d.
+  // to reach the sequencer after pd release, the ninth after the last change
+  // of d.
   localparam int WAKE_EDGES   = 8;
   localparam int CHANGE_EDGES = 9;
 
@@ -137,8 +138,9 @@ module tb_sequence;
     ready_edges = CHANGE_EDGES;
   end
 
+  // Edges count from the first that reaches the sequencer after its reset.
   always @(posedge clk) begin
-    if (pd === 1'b0) begin
+    if (pd === 1'b0 && dut.seq_pd === 1'b0) begin
       quiet_edges++;
       if (quiet_edges >= ready_edges) begin
         checks++;
@@ -278,6 +280,8 @@ module tb_sequence;
     align(3.0);
     pd = 1'b0;
     edges(step);
+    // the enables rise at the reset's release, not with the clock
+    wait (dut.seq_pd === 1'b0);
     if (level == 1'b0)
       @(negedge clk);
     hold_clock(4, label);
