@@ -23,6 +23,9 @@ module tb_sequence;
   localparam real VREF_HI = 0.9;
   localparam real BAND_V  = 1.6e-3;
 
+  // bias, string, buffer, pull-down, ready and code in power-down
+  localparam logic [10:0] POWER_DOWN = 11'b00010_000000;
+
   // Rising edges of a running clock by which ready must be high: the eighth
   // to reach the sequencer after pd release, the ninth after the last change
   // of d.
@@ -83,16 +86,29 @@ module tb_sequence;
   endtask
 
   wire [10:0] state = {dut.en_bias, dut.en_str, dut.en_buf, dut.pull_dn, ready, dut.code};
+  wire [10:0] raw   = {dut.en_bias_seq, dut.en_str_seq, dut.en_buf_seq, dut.pull_dn_seq,
+                       dut.ready_seq, dut.code_seq};
 
-  // Every model step and pin change is checked 1 ps later, after the
-  // sequencer's gates have settled. Each check runs in a thread of its own
-  // so that no event is missed while one waits. The outputs are copied to a
-  // variable first, because Icarus 13 gives $isunknown of a concatenation
-  // as 1 whatever its bits.
+  // Every model step and every change of a pin, an output or the gate is
+  // checked 1 ps later, after the sequencer's gates have settled. Each check
+  // runs in a thread of its own so that no event is missed while one waits.
+  // The outputs are copied to a variable first, because Icarus 13 gives
+  // $isunknown of a concatenation as 1 whatever its bits.
   task automatic check_pins();
     real error;
     logic [11:0] snapshot;
     snapshot = {state, pd};
+
+    // isolation
+    if (pd === 1'b1 || dut.rail_up !== 1'b1 || dut.seq_pd !== 1'b0) begin
+      checks++;
+      if (state !== POWER_DOWN) begin
+        fail($sformatf("isolation: pd %b rail %b seq_pd %b with outputs %b", pd, dut.rail_up,
+                       dut.seq_pd, state));
+        return;
+      end
+    end
+
     checks++;
     if ($isunknown(snapshot) || (pd === 1'b0 && $isunknown(d)) || vout != vout) begin
       fail($sformatf("unknown value: pd %b d %b outputs %b vout %f", pd, d, state, vout));
@@ -112,9 +128,9 @@ module tb_sequence;
   endtask
 
   initial begin
-    #0.2;
+    wait (pd === 1'b1);
     forever begin
-      @(vout, ready, d, pd, clk);
+      @(vout, state, d, pd, clk, dut.rail_up, dut.seq_pd);
       fork
         begin
           #0.001;
@@ -149,6 +165,77 @@ module tb_sequence;
       end
     end
   end
+
+  // ------------------------------------------------------------------------
+  // Reset hold and clock hold
+  // ------------------------------------------------------------------------
+
+  // From the rail coming up to the fall of seq_pd, neither the sequencer's
+  // own outputs nor its gated clock may move. A move is timed only while
+  // seq_pd is high, because the moves that its fall causes come in the same
+  // time step.
+  real         rail_rose  = 0.0;
+  real         raw_moved  = 0.0;
+  real         gclk_moved = 0.0;
+  logic [10:0] raw_held;
+
+  always @(posedge dut.rail_up)
+    rail_rose = $realtime;
+
+  always @(posedge pd)
+    raw_held = 'x;
+
+  always @(raw) begin
+    if (dut.seq_pd === 1'b1) begin
+      raw_moved = $realtime;
+      raw_held  = raw;
+    end
+  end
+
+  always @(dut.seq.gclk) begin
+    if (dut.seq_pd === 1'b1)
+      gclk_moved = $realtime;
+  end
+
+  always @(negedge dut.seq_pd) begin
+    checks++;
+    if (raw_held !== POWER_DOWN || raw_moved > rail_rose || gclk_moved > rail_rose)
+      fail($sformatf({"reset hold: sequencer outputs %b at the release, last moved %0.3f ns ",
+                      "and its gated clock %0.3f ns after the rail came up"},
+                     raw_held, raw_moved - rail_rose, gclk_moved - rail_rose));
+  end
+
+  // A rising edge of seq_clk or of the sequencer's gated clock must come
+  // with one of clk, or of pd into power-down, never with the reset's
+  // release. The gated clock may also take a level as the rail comes up,
+  // because its clock gate powers up in an unknown state under the reset.
+  real clk_rose = -1.0;
+  real pd_rose  = -1.0;
+
+  always @(posedge clk)
+    clk_rose = $realtime;
+
+  always @(posedge pd)
+    pd_rose = $realtime;
+
+  task automatic check_rise(input string name, input logic on_rail);
+    real now;
+    now = $realtime;
+    #0.001;
+    checks++;
+    if (clk_rose != now && pd_rose != now && !(on_rail && rail_rose == now))
+      fail($sformatf("clock hold: %s rose with neither clk nor pd", name));
+  endtask
+
+  always @(posedge dut.seq_clk)
+    fork
+      check_rise("seq_clk", 1'b0);
+    join_none
+
+  always @(posedge dut.seq.gclk)
+    fork
+      check_rise("the gated clock", 1'b1);
+    join_none
 
   // ------------------------------------------------------------------------
   // Stimulus steps
@@ -213,10 +300,11 @@ module tb_sequence;
   real phases [7] = '{0.3, 3.0, 10.0, 15.3, 15.9, 20.0, 30.95};
   int  codes  [3] = '{0, 32, 63};
 
+  // pd and d start unknown for a few periods with the clock running, as
+  // while vdd ramps. The sequencer's reset then comes with the gated rail.
   task automatic power_up();
-    // pd leaves x just after time zero, as it does while vdd ramps, so the
-    // RTL flops see the reset edge that the kit's cells see as a level.
-    #0.05;
+    edges(3);
+    #5.0;
     pd = 1'b1;
     edges(4);
     d = 6'd63;
@@ -232,6 +320,40 @@ module tb_sequence;
       foreach (codes[code_index])
         settle_at(codes[code_index], phases[index],
                   $sformatf("wake at code %0d, %0.2f ns", codes[code_index], phases[index]));
+  endtask
+
+  // pd released so that the rail comes up, or the reset lets go, 0.3 ns
+  // before or after a falling or a rising edge of clk
+  task automatic wake_near_edges();
+    real delays [2];
+    real phase;
+    delays = '{dut.gate.RAIL_NS, dut.gate.RESET_NS};
+    foreach (delays[which])
+      for (int half = 1; half <= 2; half++)
+        for (int side = -1; side <= 1; side += 2)
+          foreach (codes[code_index]) begin
+            phase = half * T / 2 + side * 0.3 - delays[which];
+            settle_at(codes[code_index], phase,
+                      $sformatf("wake at code %0d, %s %0.1f ns from a %s edge",
+                                codes[code_index], which ? "reset release" : "rail up",
+                                side * 0.3, half == 2 ? "rising" : "falling"));
+          end
+  endtask
+
+  // pd pulse of one period a given time after pd release
+  task automatic pd_pulse_at_release(input real delay);
+    string label;
+    label = $sformatf("pd pulse %0.2f ns after pd release", delay);
+    power_down(2);
+    d = 6'd63;
+    align(3.0);
+    pd = 1'b0;
+    #(delay);
+    pd = 1'b1;
+    #(T);
+    pd = 1'b0;
+    wait_ready(label);
+    edges(3);
   endtask
 
   // pd pulse of one period a given number of edges into a wake-up
@@ -408,8 +530,13 @@ module tb_sequence;
   initial begin
     power_up();
     wake_phases();
+    wake_near_edges();
 
-    // pd pulses of one period at every step of the wake-up count
+    // pd pulses of one period while the rail rises, while the reset is held,
+    // just after its release and at every step of the wake-up count
+    pd_pulse_at_release(dut.gate.RAIL_NS / 2);
+    pd_pulse_at_release((dut.gate.RAIL_NS + dut.gate.RESET_NS) / 2);
+    pd_pulse_at_release(dut.gate.RESET_NS + 0.3);
     for (int step = 0; step <= WAKE_EDGES + 1; step++) begin
       pd_pulse(step, 5.0);
       pd_pulse(step, 20.0);
