@@ -86,8 +86,9 @@ for kind in rtl cells; do
     for data in x value; do
       log=reset_${kind}_${clock}_${data}.log
       simulate "$log" "tb_reset_$kind.vvp" "+clock=$clock" "+data=$data"
-      grep "^X " "$log" | head -5 >&2 || true
+      grep -E "^(X|FAIL) " "$log" | head -5 >&2 || true
       x_outputs=$((x_outputs + $(figure "$log" x_outputs)))
+      failures=$((failures + $(figure "$log" failures)))
       samples=$((samples + $(figure "$log" samples)))
     done
   done

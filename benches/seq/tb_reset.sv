@@ -11,6 +11,9 @@ module tb_reset;
   localparam real T          = 31.25;
   localparam int  READY_EDGES = 9;
 
+  // bias, string, buffer, pull-down, ready and code in power-down
+  localparam logic [10:0] POWER_DOWN = 11'b00010_000000;
+
   real        vref_hi = 0.9;
   real        vref_lo = 0.7;
   real        ibias   = 20e-6;
@@ -25,6 +28,7 @@ module tb_reset;
   string data_mode;
   int    samples   = 0;
   int    x_outputs = 0;
+  int    failures  = 0;
   logic  reset     = 1'b0;
 
   ondac_model dut (
@@ -50,9 +54,11 @@ module tb_reset;
 
   wire [10:0] outputs = {dut.en_bias, dut.en_str, dut.en_buf, dut.pull_dn, ready, dut.code};
 
-  // Each output is counted at every change of a pin or output and every
-  // quarter period, 1 ps after the change. The bits are copied to a variable
-  // first, because Icarus 13 gives $isunknown of a concatenation as 1.
+  // Each output is counted at every change of a pin, output or gate signal
+  // and every quarter period, 1 ps after the change. The bits are copied to
+  // a variable first, because Icarus 13 gives $isunknown of a concatenation
+  // as 1. Until the reset lets go, every output must also hold its
+  // power-down value.
   task automatic count_unknown();
     logic [10:0] sample;
     int          unknown;
@@ -67,6 +73,12 @@ module tb_reset;
                  $realtime, sample[10:6], sample[5:0], vout);
       x_outputs += unknown;
     end
+    if ((pd === 1'b1 || dut.rail_up !== 1'b1 || dut.seq_pd !== 1'b0) && sample !== POWER_DOWN) begin
+      if (failures < 20)
+        $display("FAIL %0.3f ns: isolation: pd %b rail %b seq_pd %b with outputs %b",
+                 $realtime, pd, dut.rail_up, dut.seq_pd, sample);
+      failures++;
+    end
   endtask
 
   initial begin
@@ -79,7 +91,7 @@ module tb_reset;
         end
       join_none
       fork : next_sample
-        @(outputs, vout, pd, d, clk);
+        @(outputs, vout, pd, d, clk, dut.rail_up, dut.seq_pd);
         #(T / 4);
       join_any
       disable next_sample;
@@ -124,19 +136,18 @@ module tb_reset;
     if (data_mode != "x" && data_mode != "value")
       $fatal(1, "+data=%s is not x or value", data_mode);
 
-    // Every flop, latch and pin starts unknown. pd leaves x first, as it
-    // does while vdd ramps, then the clock and d take their start levels.
-    // The RTL flops reset on the edge of pd, and a pd that is 1 from time
-    // zero leaves en_buf and pull_dn unknown in RTL, not in the cells.
-    #0.05;
-    pd = 1'b1;
-    #0.005;
-    reset = 1'b1;
-    #0.045;
+    // Every flop, latch and pin starts unknown. The clock and d take their
+    // start levels first, and pd stays unknown for two periods, as while vdd
+    // ramps. The sequencer's reset comes with the gated rail.
+    #0.1;
     clk = 1'b0;
     set_clock(clock_mode);
     if (data_mode == "value")
       d = 6'd42;
+    #(2 * T);
+    pd = 1'b1;
+    #0.005;
+    reset = 1'b1;
     #(6 * T);
 
     // pd held through every clock state and several codes
@@ -169,10 +180,39 @@ module tb_reset;
     wait_ready("second wake-up");
     #(4 * T);
 
+    // wake-up cut by a pd pulse of one period while the reset is held
+    pd = 1'b1;
+    #(2 * T);
+    d = 6'd5;
+    @(posedge clk);
+    #3.0;
+    pd = 1'b0;
+    #((dut.gate.RAIL_NS + dut.gate.RESET_NS) / 2);
+    pd = 1'b1;
+    #(T);
+    pd = 1'b0;
+    wait_ready("wake-up after a pulse");
+    #(4 * T);
+
+    // wake-up with the clock as at the start, the reset let go 0.3 ns after
+    // a rising edge if it runs
+    pd = 1'b1;
+    #(2 * T);
+    d = 6'd50;
+    @(posedge clk);
+    #(T + 0.3 - dut.gate.RESET_NS);
+    set_clock(clock_mode);
+    pd = 1'b0;
+    #(4 * T);
+    set_clock("run");
+    wait_ready("wake-up with the start clock");
+    #(4 * T);
+
     if (samples < MIN_SAMPLES)
       $fatal(1, "only %0d samples, fewer than %0d", samples, MIN_SAMPLES);
     $display("samples = %0d", samples);
     $display("x_outputs = %0d", x_outputs);
+    $display("failures = %0d", failures);
     $finish;
   end
 
