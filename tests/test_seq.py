@@ -17,6 +17,8 @@ RTL = ROOT / "rtl" / "ondac_seq.sv"
 BENCH = ROOT / "tests" / "seq" / "tb_seq.sv"
 SYNTH = ROOT / "rtl" / "synth.tcl"
 SPICE_WRITER = ROOT / "rtl" / "spice_netlist.py"
+SEQ_RUN = Path("benches") / "seq" / "run.sh"
+NO_ISOLATION = ROOT / "tests" / "faults" / "pgate_no_isolation.patch"
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 CELL_MODELS = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_udp.v"]
@@ -157,6 +159,37 @@ def test_gate_bench(tmp_path, netlist):
     output = simulate([BENCH, netlist / "ondac_seq.v", *CELL_MODELS], tmp_path,
                       ["-DGATE", f"-Ptb_seq.SETTLE={SETTLE_DEFAULT}"])
     check_bench(output)
+
+
+def run_benches(project, netlist, folder):
+    """Figures and error output of a project's benches/seq/run.sh on a built netlist."""
+    need("iverilog")
+    need("vvp")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder),
+               SIGNOFF_NETLIST=str(netlist / "ondac_seq.spice"))
+    output = run(["bash", str(project / SEQ_RUN)], project, env)
+    figures = {}
+    for key in ("failures", "x_outputs"):
+        found = re.findall(rf"^{key} = (\d+)$", output, re.MULTILINE)
+        assert len(found) == 1, f"{key} printed {len(found)} times\n{output}"
+        figures[key] = int(found[0])
+    return figures, (folder / "sequence_rtl.log").read_text()
+
+
+def test_seq_benches(tmp_path, netlist):
+    figures, _ = run_benches(ROOT, netlist, tmp_path)
+    assert figures == {"failures": 0, "x_outputs": 0}
+
+
+def test_seq_benches_fail_without_isolation(tmp_path, netlist):
+    """The power gate's model with its isolation left out, in a copy of the project."""
+    project = tmp_path / "project"
+    for part in ("rtl", "benches/seq"):
+        shutil.copytree(ROOT / part, project / part)
+    run(["patch", "-p1", "-s", "-i", str(NO_ISOLATION)], project)
+    figures, log = run_benches(project, netlist, tmp_path / "bench")
+    assert figures["failures"] > 0
+    assert re.search(r"^FAIL .*: isolation: ", log, re.MULTILINE), log[:2000]
 
 
 @pytest.mark.parametrize("output", [
