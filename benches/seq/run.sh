@@ -37,7 +37,7 @@ declare -A sequencer=([rtl]="$root/rtl/ondac_seq.sv" [cells]="$work/seq_cells.v"
 # timing is dropped and only their function is simulated.
 compile() {
   iverilog -g2012 -gno-specify -o "$1_$2.vvp" "$root/benches/seq/$1.sv" \
-    "$root/rtl/ondac_model.sv" "${sequencer[$2]}" \
+    "$root/rtl/ondac_model.sv" "$root/rtl/ondac_pgate.sv" "${sequencer[$2]}" \
     "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" >"$1_$2.compile.log" 2>&1 \
     || { grep -v "sorry: ifnone" "$1_$2.compile.log" >&2; fail "$1 does not compile on the $2 sequencer"; }
 }
@@ -86,8 +86,9 @@ for kind in rtl cells; do
     for data in x value; do
       log=reset_${kind}_${clock}_${data}.log
       simulate "$log" "tb_reset_$kind.vvp" "+clock=$clock" "+data=$data"
-      grep "^X " "$log" | head -5 >&2 || true
+      grep -E "^(X|FAIL) " "$log" | head -5 >&2 || true
       x_outputs=$((x_outputs + $(figure "$log" x_outputs)))
+      failures=$((failures + $(figure "$log" failures)))
       samples=$((samples + $(figure "$log" samples)))
     done
   done
