@@ -19,6 +19,7 @@ WAKE_AFTER_READY = 500e-9   # for one wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 PULSE = 50e-9            # code bench: a pulse this short and its return are one change
+RISE = 50e-3             # vout has left the pull-down's level once above this
 CODES = 64
 PULL_DN = "v(xdut.pull_dn)"
 
@@ -142,6 +143,34 @@ def held_level(time, vout, pull_dn, start, stop, threshold):
     return max([abs(level_at(time, vout, start))] + list(np.abs(vout[inside])))
 
 
+def release_figures(time, vout, pull_dn, threshold, rise=RISE):
+    """Lowest vout and time to rise above rise, from each fall of pull_dn,
+    as the worst (lowest, longest) over the releases. The search for the
+    rise ends where the pull-down takes vout again."""
+    releases = crossings(time, pull_dn, threshold, rising=False)
+    holds = crossings(time, pull_dn, threshold, rising=True)
+    if not releases:
+        raise MeasureError("the pull-down is never released")
+    lows, waits = [], []
+    for release in releases:
+        stop = min([t for t in holds if t > release], default=time[-1])
+        inside = (time > release) & (time < stop)
+        t = np.concatenate(([release], time[inside]))
+        v = np.concatenate(([level_at(time, vout, release)], vout[inside]))
+        above = np.nonzero(v > rise)[0]
+        if not len(above):
+            raise MeasureError(f"vout never rises above {rise * 1e3:.0f} mV after the release at {release:.4g} s")
+        i = above[0]
+        if i == 0:
+            risen = release
+        else:
+            share = (rise - v[i - 1]) / (v[i] - v[i - 1])
+            risen = t[i - 1] + share * (t[i] - t[i - 1])
+        lows.append(min(v[:max(i, 1)]))
+        waits.append(risen - release)
+    return float(min(lows)), float(max(waits))
+
+
 # --------------------------------------------------------------------------
 # Whole-circuit run: wake-ups, code steps and power-down
 # --------------------------------------------------------------------------
@@ -181,6 +210,7 @@ def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
     found = events(time, pd, codes, threshold, glitch)
     if not any(kind == "wake" for _, kind in found):
         raise MeasureError("pd is never released")
+    release_low, release_rise = release_figures(time, vout, table[PULL_DN], threshold)
 
     # A code change in power-down starts no window of its own.
     asleep = level_at(time, pd, time[0]) > threshold
@@ -235,6 +265,8 @@ def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
         "err_mv": max(errors) * 1e3,
         "held_mv": max(held) * 1e3,
         "ready_hold_mv": max(holds) * 1e3,
+        "release_low_mv": release_low * 1e3,
+        "release_rise_ns": release_rise * 1e9,
         "windows": len(leads),
     }
 

@@ -216,6 +216,69 @@ def test_ready_missing_in_a_window_fails():
         measure.top_figures(table, VDD, LO, HI)
 
 
+def release_run(releases):
+    """Wake-ups at code 63, 1 us apart, one for each (dip_mv, wait_ns): the
+    pull-down lets go 60 ns after pd, vout dips to dip_mv 5 ns later and is
+    back at 0 V after 10 ns, then stays there until wait_ns after the release
+    and rises at 10 mV/ns to the code's level."""
+    table = synthetic_run([(63, 300, 350)] * len(releases))
+    time, vout = table["time"], table["v(vout)"]
+    target = LO + 63 * LSB
+    for n, (dip_mv, wait_ns) in enumerate(releases):
+        start = (n + 0.1) * 1000e-9
+        release = start + 60e-9
+        awake = (time >= start) & (time < start + 900e-9)
+        table[measure.PULL_DN][awake & (time < release)] = VDD
+        knots = np.array([0, 5, 10, wait_ns, wait_ns + target / 10e-3]) * 1e-9 + release
+        levels = [0, dip_mv * 1e-3, 0, 0, target]
+        shaped = np.interp(time, knots, levels)
+        vout[awake] = shaped[awake]
+    return table
+
+
+def test_release_figures_known():
+    figures = measure.top_figures(release_run([(-30, 20)]), VDD, LO, HI)
+    # 50 mV at 10 mV/ns is reached 5 ns after the wait.
+    assert figures["release_low_mv"] == pytest.approx(-30, abs=0.05)
+    assert figures["release_rise_ns"] == pytest.approx(25, abs=0.1)
+
+
+def test_release_counts_from_the_pull_down_not_pd():
+    table = release_run([(-30, 20)])
+    low, rise = measure.release_figures(table["time"], table["v(vout)"], table[measure.PULL_DN], VDD / 2)
+    assert rise == pytest.approx(25e-9, abs=0.1e-9)
+    # Measured from pd, the same rise would be 85 ns.
+    held = table[measure.PULL_DN].copy()
+    held[:] = np.where(table["v(pd)"] < VDD / 2, 0.0, VDD)
+    assert measure.release_figures(table["time"], table["v(vout)"], held, VDD / 2)[1] == pytest.approx(85e-9, abs=0.1e-9)
+
+
+def test_release_rising_at_once_takes_no_time():
+    table = release_run([(-30, 20)])
+    table["v(vout)"] += 0.1
+    low, rise = measure.release_figures(table["time"], table["v(vout)"], table[measure.PULL_DN], VDD / 2)
+    assert rise == 0 and low == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_figures_take_the_worst_of_each(order):
+    # The deeper dip and the longer wait come from different wake-ups.
+    table = release_run([(-30, 20), (-12, 40)][::order])
+    figures = measure.top_figures(table, VDD, LO, HI)
+    assert figures["release_low_mv"] == pytest.approx(-30, abs=0.05)
+    assert figures["release_rise_ns"] == pytest.approx(45, abs=0.1)
+
+
+def test_release_without_a_rise_fails():
+    table = release_run([(-30, 20), (-12, 40)])
+    time = table["time"]
+    # The second wake-up's vout stays below 50 mV until pd is asserted again.
+    second = (time >= 1100e-9) & (time < 2005e-9)
+    table["v(vout)"][second] = np.minimum(table["v(vout)"][second], 40e-3)
+    with pytest.raises(measure.MeasureError, match="never rises above 50 mV"):
+        measure.top_figures(table, VDD, LO, HI)
+
+
 def pulse_run(moves_mv):
     """One wake-up at code 21 settled by 250 ns, then a 10 ns pulse of the
     pins to code 63 at 600 ns while ready is high. ready falls 1 ns after the pulse
@@ -330,6 +393,44 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_code_fails(tmp_path):
     write_inl(tmp_path, ["code level"] + [f"{code} {LO + code * LSB:.9f}" for code in range(63)])
     assert run_main(tmp_path).returncode != 0
+
+
+def write_wake(folder, table):
+    names = ["time", "v(vout)", "v(ready)", "v(pd)", measure.PULL_DN] + [f"v(d{bit})" for bit in range(6)]
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(folder / "wake.dat", rows, fmt="%.9e", header=" ".join(names), comments="")
+
+
+def test_wake_command_prints_release_figures(tmp_path):
+    write_wake(tmp_path, release_run([(-30, 20)]))
+    done = run_main(tmp_path, "wake")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["release_low_mv"]) == pytest.approx(-30, abs=0.05)
+    assert float(figures["release_rise_ns"]) == pytest.approx(25, abs=0.1)
+
+
+def test_wake_command_without_its_file_fails(tmp_path):
+    (tmp_path / "top.dat").write_text("time v(vout)\n0 0\n")
+    done = run_main(tmp_path, "wake")
+    assert done.returncode != 0 and "wake.dat: no such file" in done.stderr
+
+
+def test_wake_command_on_a_garbled_file_fails(tmp_path):
+    write_wake(tmp_path, release_run([(-30, 20)]))
+    lines = (tmp_path / "wake.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
+    done = run_main(tmp_path, "wake")
+    assert done.returncode != 0 and "unreadable number" in done.stderr
+
+
+def test_wake_command_without_the_pull_down_fails(tmp_path):
+    write_wake(tmp_path, release_run([(-30, 20)]))
+    text = (tmp_path / "wake.dat").read_text().replace(measure.PULL_DN, "v(xdut.pull_up)", 1)
+    (tmp_path / "wake.dat").write_text(text)
+    done = run_main(tmp_path, "wake")
+    assert done.returncode != 0 and "no column" in done.stderr
 
 
 def test_missing_column_fails(tmp_path):
