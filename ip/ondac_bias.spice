@@ -32,8 +32,11 @@ xtgp gate en_buf_b vbn vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 xcl2 vbn en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Output pull-down
-* L of 0.5 um cuts its leakage into vout at ff_hot when released.
-xpd vout pull_dn vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Its channel and overlap charge land on vout when it lets go, before the
+* follower's output switch has closed. W / L stays near 2, so it holds vout
+* as before, with a thirteenth of the gate area. Released with vout at
+* 0.9 V it leaks 0.85 nA at ff_hot, against 21 nA at 1 / 0.5 um.
+xpd vout pull_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Wire loads
 * estimate

@@ -47,7 +47,15 @@ xc1 node vss cap_cmim w=16.5u l=16.5u
 * It carries no DC current when closed, so it costs no headroom and no
 * offset, and with the load it makes a pole near 1 GHz. L of 0.18 um leaks
 * less than 0.13 um across the open switch in power-down.
-xsw  out pull_dn node vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsw  out pull_dn_d node vdd sg13_lv_pmos w=4u l=0.18u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* The PMOS passes nothing until the cleared node rises past |VTp|, so the
+* NMOS half drives vout from ground at the release. It only carries the
+* first part of the swing, and in power-down it sits across the supply at
+* VGS = 0. At ff_hot the lv NMOS leaks least at 0.18 um of the lengths from
+* 0.18 um up (10.7 nA at 0.5 um for W = 0.15 um). W = 0.3 um leaks 2.7 nA
+* there and shares the dip at the release twice as fast as 0.15 um.
+xswn out pull_dn_b node vss sg13_lv_nmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Tail switch
 * With vsel at vref_lo in power-down, M1 follows it and holds the tail node
@@ -78,6 +86,21 @@ xcl2 clmid pull_dn vss vss sg13_lv_nmos w=2u l=0.25u ad=0.68p as=0.68p pd=4.68u 
 xinvp en_buf_b en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xinvn en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* Switch drive
+* The NMOS half closes first and the PMOS half follows through a second
+* inverter, so the PMOS gate's fall couples its 4 um of overlap into vout
+* only once vout is tied to the node. Its slow fall, through three short
+* NMOS in series, lets the NMOS half share that charge as it arrives.
+* The stack leaks 0.2 nA at ff_hot in power-down, where one 0.15 / 0.5 um
+* device would leak 10.7 nA. The first inverter's PMOS, off in power-down,
+* leaks 0.24 nA at 0.15 / 0.5 um.
+xinsp pull_dn_b pull_dn   vdd vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xinsn pull_dn_b pull_dn   vss vss sg13_lv_nmos w=0.15u l=0.18u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xidp  pull_dn_d pull_dn_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xidn1 pull_dn_d pull_dn_b st1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xidn2 st1       pull_dn_b st2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xidn3 st2       pull_dn_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * Wire loads
 * estimate
 c_mir mir vss 2f
@@ -89,5 +112,9 @@ c_clmid clmid vss 0.5f
 c_node node vss 2f
 * estimate
 c_out out vss 2f
+* estimate
+c_pull_dn_b pull_dn_b vss 0.5f
+* estimate
+c_pull_dn_d pull_dn_d vss 1f
 
 .ends ondac_ota
