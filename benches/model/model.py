@@ -86,10 +86,7 @@ def gain_and_offset(folder, vref_lo, vref_hi):
 
 def step_parameters(folder, vdd):
     """Slew (20 to 80 %) and delay (to the 50 % point, less the slew's share)
-    from the follower's wake-up, pole from its small step (10 to 90 %). The
-    output switch conducts only once the amplifier node has risen by a
-    threshold, and then shares its charge with the load, so the delay holds
-    that wait and the slew the shared charge."""
+    from the follower's wake-up, pole from its small step (10 to 90 %)."""
     table = read_table(folder / "step.dat", ["time", "v(vout)", "v(vin)", "v(pull_dn)"])
     time, vout, vin = table["time"], table["v(vout)"], table["v(vin)"]
     released = crossings(time, table["v(pull_dn)"], vdd / 2, rising=False)
