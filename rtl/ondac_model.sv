@@ -7,12 +7,14 @@
 // Typical corner, from the model bench's block runs at tt. Gain error and
 // offset are the line through the inl deck's 64 levels. The hold after the
 // pull-down lets go, the slew and the pole come from the follower's step deck.
+// The output switch passes ground, so the follower drives vout from the
+// release and the step deck's fit of the hold (-0.74 ns) is taken as none.
 module ondac_model #(
   parameter real GAIN_ERR      = -0.0479,
-  parameter real OFFSET_V      = 4.708e-3,
-  parameter real SLEW_V_PER_NS = 0.0318,
+  parameter real OFFSET_V      = 4.712e-3,
+  parameter real SLEW_V_PER_NS = 0.0137,
   parameter real TAU_NS        = 12.0,
-  parameter real DELAY_NS      = 25.2,
+  parameter real DELAY_NS      = 0.0,
   parameter real STEP_NS       = 0.05
 ) (
   input  real        vref_hi,

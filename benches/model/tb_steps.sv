@@ -7,10 +7,10 @@
 module tb_steps;
 
   parameter real   GAIN_ERR      = -0.0479;
-  parameter real   OFFSET_V      = 4.708e-3;
-  parameter real   SLEW_V_PER_NS = 0.0318;
+  parameter real   OFFSET_V      = 4.712e-3;
+  parameter real   SLEW_V_PER_NS = 0.0137;
   parameter real   TAU_NS        = 12.0;
-  parameter real   DELAY_NS      = 25.2;
+  parameter real   DELAY_NS      = 0.0;
   parameter real   STEP_NS       = 0.05;
   parameter real   PHASE_NS      = 1.0;
   parameter int    STEPS         = 4032;
