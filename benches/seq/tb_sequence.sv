@@ -7,14 +7,15 @@
 module tb_sequence;
 
   // Slow-corner model, each value rounded outward from the worst of the five
-  // corners in the model bench (CI run at e653075): slew 25.2 V/us (ff_hot),
-  // pole 16.5 ns (ss_hot), delay 37.7 ns (ss_cold), gain error -5.31 % and
-  // offset +10.6 mV (ff_hot).
+  // corners in the model bench with the transmission-gate output switch
+  // (signoff sim at each corner): slew 12.09 V/us, pole 16.5 ns and gain
+  // error -5.30 % (ss_hot), delay 0.25 ns (ss_cold) and offset +11.1 mV
+  // (ff_hot).
   parameter real GAIN_ERR      = -0.054;
-  parameter real OFFSET_V      = 11.0e-3;
-  parameter real SLEW_V_PER_NS = 0.025;
+  parameter real OFFSET_V      = 12.0e-3;
+  parameter real SLEW_V_PER_NS = 0.012;
   parameter real TAU_NS        = 17.0;
-  parameter real DELAY_NS      = 40.0;
+  parameter real DELAY_NS      = 1.0;
   parameter real STEP_NS       = 0.05;
   parameter int  MIN_CHECKS    = 1_000_000;
 
