@@ -37,9 +37,9 @@ vd0    dlo 0 0
 * --------------------------------------------------------------------------
 * Blocks
 * --------------------------------------------------------------------------
-xpg    pd clk vdd_g seq_pd seq_clk en_bias_seq en_str_seq en_buf_seq
+xpg    pd vdd_g seq_pd en_bias_seq en_str_seq en_buf_seq
 + en_bias en_str en_buf ready c0 c1 c2 c3 c4 c5 pull_dn_seq pull_dn vdd_pg 0 ondac_pgate
-xseq   seq_clk seq_pd dlo dlo dlo dlo dlo d5 c0 c1 c2 c3 c4 c5
+xseq   clk seq_pd dlo dlo dlo dlo dlo d5 c0 c1 c2 c3 c4 c5
 + en_bias_seq en_str_seq en_buf_seq pull_dn_seq ready vdd_seq 0 ondac_seq
 xinv   en_str_b en_str vdd_inv 0 sg13g2_inv_1
 xstr   vref_hi vref_lo en_str_b

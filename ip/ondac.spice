@@ -46,13 +46,17 @@ xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 
 * The sequencer runs on the gated rail vdd_g. The power gate holds it in
 * reset until the rail is up, and its outputs at their power-down levels.
-xpg   pd clk vdd_g seq_pd seq_clk en_bias_seq en_str_seq en_buf_seq
+* clk goes straight to the sequencer, whose first gate is the OR of clk and
+* its reset, so no clock edge reaches a register before the release. An
+* always-on copy of that OR in front of it changed no logic and brought
+* back time-step stops on clock edges at ff_hot.
+xpg   pd vdd_g seq_pd en_bias_seq en_str_seq en_buf_seq
 + en_bias en_str en_buf ready code0 code1 code2 code3 code4 code5 pull_dn_seq pull_dn
 + vdd vss ondac_pgate
 
 * The tree takes the registered code: it loads only on an edge that found
 * the pins equal over a whole period (rtl/ondac_seq.sv)
-xseq  seq_clk seq_pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
+xseq  clk seq_pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
 + en_bias_seq en_str_seq en_buf_seq pull_dn_seq ready vdd_g vss ondac_seq
 
 xcore vref_hi vref_lo ibias code0 code1 code2 code3 code4 code5

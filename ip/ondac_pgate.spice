@@ -2,7 +2,7 @@
 * ondac_pgate.spice    sequencer power gate, reset hold and isolation
 * ==========================================================================
 
-.subckt ondac_pgate pd clk vdd_g seq_pd seq_clk en_bias_seq en_str_seq en_buf_seq
+.subckt ondac_pgate pd vdd_g seq_pd en_bias_seq en_str_seq en_buf_seq
 + en_bias en_str en_buf ready code0 code1 code2 code3 code4 code5 pull_dn_seq pull_dn
 + vdd vss
 
@@ -75,17 +75,6 @@ xrsp2  seq_pd  dly4    vdd   vdd  sg13_lv_pmos w=1u   l=0.25u ad=0.34p as=0.34p 
 xrsn1  seq_pd  pd_b    rsm   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrsn2  rsm     dly4    vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* Clock hold
-* OR of clk and the reset, so in power-down clk reaches this one gate, and
-* releasing the reset can only lower the sequencer's clock. The clk PMOS
-* sits at vdd, so its inner node is not charged again on every edge.
-xckp1  ckm     clk     vdd   vdd  sg13_lv_pmos w=1u   l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xckp2  clk_n   seq_pd  ckm   vdd  sg13_lv_pmos w=1u   l=0.25u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xckn1  clk_n   clk     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xckn2  clk_n   seq_pd  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcon   seq_clk clk_n   vss   vss  sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcop   seq_clk clk_n   vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
 * Enable gates
 * The enables switch the bias and the follower's tail, so they are driven
 * again from vdd. The gated rail dips by up to 10 % on a clock edge, and
@@ -149,7 +138,5 @@ xpop   pull_dn pull_n  vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p 
 c_rail vdd_g vss 20f
 * estimate
 c_seqpd seq_pd vss 5f
-* estimate
-c_seqclk seq_clk vss 3f
 
 .ends ondac_pgate

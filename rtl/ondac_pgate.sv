@@ -52,7 +52,9 @@ module ondac_pgate #(
   // because nothing on it may be relied on until the next reset.
   assign #(RAIL_NS, 0)  rail_up = ~pd;
   assign #(0, RESET_NS) seq_pd  = pd;
-  assign seq_clk = clk | seq_pd;
+  // clk reaches the sequencer directly; its own first gate ORs clk with
+  // seq_pd, which is the clock hold.
+  assign seq_clk = clk;
 
   // Unpowered cells
   assign cell_pd  = rail_up ? seq_pd  : 1'bx;
