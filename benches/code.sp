@@ -10,8 +10,8 @@ ONDAC code bench: code changes at the edges of the load window
 * --------------------------------------------------------------------------
 * Wake-up at code 21, then code 42 arriving 0.3 ns before a rising clock
 * edge, a 10 ns pulse to code 63 between two edges while ready is high, and
-* code 0 arriving 0.3 ns after an edge. The pin ramps are 50 ps long and
-* start at the stated time from the clock's.
+* code 0 arriving 0.3 ns after an edge. Each source ramp starts at the
+* stated time, counted from the start of the clock's ramp.
 .param tclk = {1/fclk}
 .param tw   = {2*tclk + 3n}
 .param tbef = {14*tclk - 0.3n}
@@ -34,21 +34,29 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock, power-down and code
 * --------------------------------------------------------------------------
-* The pins are driven straight from the sources. Kit buffers in front of
-* them cost an eighth of the top bench's run time, and only the height
-* of the held spike moved without them.
-vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd    0 pwl(0 {vdd} {tw} {vdd} {tw+50p} 0)
+* Each pin is reached through rpin from a source that ramps as a kit
+* buffer's output does (fixture.spice).
+vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0)
 * codes 21, 42, 63 (pulse), 42, 0
-vd0    d0    0 pwl(0 {vdd} {tbef} {vdd} {tbef+50p} 0 {tpul} 0 {tpul+50p} {vdd}
-+                  {tpend} {vdd} {tpend+50p} 0)
-vd1    d1    0 pwl(0 0 {tbef} 0 {tbef+50p} {vdd} {taft} {vdd} {taft+50p} 0)
-vd2    d2    0 pwl(0 {vdd} {tbef} {vdd} {tbef+50p} 0 {tpul} 0 {tpul+50p} {vdd}
-+                  {tpend} {vdd} {tpend+50p} 0)
-vd3    d3    0 pwl(0 0 {tbef} 0 {tbef+50p} {vdd} {taft} {vdd} {taft+50p} 0)
-vd4    d4    0 pwl(0 {vdd} {tbef} {vdd} {tbef+50p} 0 {tpul} 0 {tpul+50p} {vdd}
-+                  {tpend} {vdd} {tpend+50p} 0)
-vd5    d5    0 pwl(0 0 {tbef} 0 {tbef+50p} {vdd} {taft} {vdd} {taft+50p} 0)
+vd0    d0_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+tpin} 0 {tpul} 0 {tpul+tpin} {vdd}
++                  {tpend} {vdd} {tpend+tpin} 0)
+vd1    d1_s  0 pwl(0 0 {tbef} 0 {tbef+tpin} {vdd} {taft} {vdd} {taft+tpin} 0)
+vd2    d2_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+tpin} 0 {tpul} 0 {tpul+tpin} {vdd}
++                  {tpend} {vdd} {tpend+tpin} 0)
+vd3    d3_s  0 pwl(0 0 {tbef} 0 {tbef+tpin} {vdd} {taft} {vdd} {taft+tpin} 0)
+vd4    d4_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+tpin} 0 {tpul} 0 {tpul+tpin} {vdd}
++                  {tpend} {vdd} {tpend+tpin} 0)
+vd5    d5_s  0 pwl(0 0 {tbef} 0 {tbef+tpin} {vdd} {taft} {vdd} {taft+tpin} 0)
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    d0_s  d0   {rpin}
+rd1    d1_s  d1   {rpin}
+rd2    d2_s  d2   {rpin}
+rd3    d3_s  d3   {rpin}
+rd4    d4_s  d4   {rpin}
+rd5    d5_s  d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Macro and its loads

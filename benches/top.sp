@@ -35,24 +35,33 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock, power-down and code
 * --------------------------------------------------------------------------
-* The pins are driven straight from the sources. Kit buffers in front of
-* them cost an eighth of the top bench's run time, and only the height
-* of the held spike moved without them.
-vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd    0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd}
-+                  {tw2} {vdd} {tw2+50p} 0 {tp2} 0 {tp2+50p} {vdd}
-+                  {tw3} {vdd} {tw3+50p} 0 {tp3} 0 {tp3+50p} {vdd}
-+                  {tw4} {vdd} {tw4+50p} 0 {tp4} 0 {tp4+50p} {vdd})
+* Each pin is reached through rpin from a source that ramps as a kit
+* buffer's output does (fixture.spice). Kit buffers in their place cost
+* 12 to 15 % more iterations.
+vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0 {tp1} 0 {tp1+tpin} {vdd}
++                  {tw2} {vdd} {tw2+tpin} 0 {tp2} 0 {tp2+tpin} {vdd}
++                  {tw3} {vdd} {tw3+tpin} 0 {tp3} 0 {tp3+tpin} {vdd}
++                  {tw4} {vdd} {tw4+tpin} 0 {tp4} 0 {tp4+tpin} {vdd})
 * codes 63, 32 (in pd), 0, 21, 42, 63
-vd0    d0    0 pwl(0 {vdd} {tc0} {vdd} {tc0+50p} 0 {tc2} 0 {tc2+50p} {vdd}
-+                  {tc3} {vdd} {tc3+50p} 0 {tc4} 0 {tc4+50p} {vdd})
-vd1    d1    0 pwl(0 {vdd} {tc0} {vdd} {tc0+50p} 0 {tc3} 0 {tc3+50p} {vdd})
-vd2    d2    0 pwl(0 {vdd} {tc0} {vdd} {tc0+50p} 0 {tc2} 0 {tc2+50p} {vdd}
-+                  {tc3} {vdd} {tc3+50p} 0 {tc4} 0 {tc4+50p} {vdd})
-vd3    d3    0 pwl(0 {vdd} {tc0} {vdd} {tc0+50p} 0 {tc3} 0 {tc3+50p} {vdd})
-vd4    d4    0 pwl(0 {vdd} {tc0} {vdd} {tc0+50p} 0 {tc2} 0 {tc2+50p} {vdd}
-+                  {tc3} {vdd} {tc3+50p} 0 {tc4} 0 {tc4+50p} {vdd})
-vd5    d5    0 pwl(0 {vdd} {tc1} {vdd} {tc1+50p} 0 {tc3} 0 {tc3+50p} {vdd})
+vd0    d0_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc2} 0 {tc2+tpin} {vdd}
++                  {tc3} {vdd} {tc3+tpin} 0 {tc4} 0 {tc4+tpin} {vdd})
+vd1    d1_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc3} 0 {tc3+tpin} {vdd})
+vd2    d2_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc2} 0 {tc2+tpin} {vdd}
++                  {tc3} {vdd} {tc3+tpin} 0 {tc4} 0 {tc4+tpin} {vdd})
+vd3    d3_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc3} 0 {tc3+tpin} {vdd})
+vd4    d4_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc2} 0 {tc2+tpin} {vdd}
++                  {tc3} {vdd} {tc3+tpin} 0 {tc4} 0 {tc4+tpin} {vdd})
+vd5    d5_s  0 pwl(0 {vdd} {tc1} {vdd} {tc1+tpin} 0 {tc3} 0 {tc3+tpin} {vdd})
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    d0_s  d0   {rpin}
+rd1    d1_s  d1   {rpin}
+rd2    d2_s  d2   {rpin}
+rd3    d3_s  d3   {rpin}
+rd4    d4_s  d4   {rpin}
+rd5    d5_s  d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Macro and its loads

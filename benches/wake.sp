@@ -28,18 +28,26 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock, power-down and code
 * --------------------------------------------------------------------------
-* The pins are driven straight from the sources. Kit buffers in front of
-* them cost an eighth of the top bench's run time, and only the height
-* of the held spike moved without them.
-vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd    0 pwl(0 {vdd} {tw1} {vdd} {tw1+50p} 0 {tp1} 0 {tp1+50p} {vdd})
+* Each pin is reached through rpin from a source that ramps as a kit
+* buffer's output does (fixture.spice).
+vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0 {tp1} 0 {tp1+tpin} {vdd})
 * code 63
-vd0    d0    0 {vdd}
-vd1    d1    0 {vdd}
-vd2    d2    0 {vdd}
-vd3    d3    0 {vdd}
-vd4    d4    0 {vdd}
-vd5    d5    0 {vdd}
+vd0    d0_s  0 {vdd}
+vd1    d1_s  0 {vdd}
+vd2    d2_s  0 {vdd}
+vd3    d3_s  0 {vdd}
+vd4    d4_s  0 {vdd}
+vd5    d5_s  0 {vdd}
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    d0_s  d0   {rpin}
+rd1    d1_s  d1   {rpin}
+rd2    d2_s  d2   {rpin}
+rd3    d3_s  d3   {rpin}
+rd4    d4_s  d4   {rpin}
+rd5    d5_s  d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Macro and its loads
