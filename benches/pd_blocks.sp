@@ -28,15 +28,24 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Power-down at code 32, clock low
 * --------------------------------------------------------------------------
-vclk   clk 0 0
-vpd    pd  0 {vdd}
-vd5    d5  0 {vdd}
-vd0    dlo 0 0
+vclk   clk_s 0 0
+vpd    pd_s  0 {vdd}
+vd5    d5_s  0 {vdd}
+vd0    dlo_s 0 0
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    dlo_s d0   {rpin}
+rd1    dlo_s d1   {rpin}
+rd2    dlo_s d2   {rpin}
+rd3    dlo_s d3   {rpin}
+rd4    dlo_s d4   {rpin}
+rd5    d5_s  d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Blocks
 * --------------------------------------------------------------------------
-xseq   clk pd dlo dlo dlo dlo dlo d5 c0 c1 c2 c3 c4 c5
+xseq   clk pd d0 d1 d2 d3 d4 d5 c0 c1 c2 c3 c4 c5
 + en_bias en_str en_buf pull_dn ready vdd_seq 0 ondac_seq
 xinv   en_str_b en_str vdd_inv 0 sg13g2_inv_1
 xstr   vref_hi vref_lo en_str_b

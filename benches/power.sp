@@ -26,15 +26,24 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * Clock running throughout, pd released once, code 32
 * --------------------------------------------------------------------------
-vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd    0 pwl(0 {vdd} {twake} {vdd} {twake+50p} 0)
-vd5    d5    0 {vdd}
-vd0    dlo   0 0
+vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
+vpd    pd_s  0 pwl(0 {vdd} {twake} {vdd} {twake+tpin} 0)
+vd5    d5_s  0 {vdd}
+vd0    dlo_s 0 0
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    dlo_s d0   {rpin}
+rd1    dlo_s d1   {rpin}
+rd2    dlo_s d2   {rpin}
+rd3    dlo_s d3   {rpin}
+rd4    dlo_s d4   {rpin}
+rd5    d5_s  d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
-xdut   vref_hi vref_lo ibias dlo dlo dlo dlo dlo d5 pd clk vout ready vdd 0 ondac
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
 cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
