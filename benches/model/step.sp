@@ -28,9 +28,14 @@ vvdd   vdd   0 {vdd}
 vdrv   vdrv  0 {vdd}
 xib    ibias vdrv bench_ibias
 
-ven1   en_bias 0 pwl(0 0 {t_rel} 0 {t_rel + 50p} {vdd})
-ven2   en_buf  0 pwl(0 0 {t_buf} 0 {t_buf + 50p} {vdd})
-ven3   pull_dn 0 pwl(0 {vdd} {t_out} {vdd} {t_out + 50p} 0)
+* The sequencer's cells drive the enables in the macro, so they take the
+* pins' driver.
+ven1   en_bias_s 0 pwl(0 0 {t_rel} 0 {t_rel + tpin} {vdd})
+ven2   en_buf_s  0 pwl(0 0 {t_buf} 0 {t_buf + tpin} {vdd})
+ven3   pull_dn_s 0 pwl(0 {vdd} {t_out} {vdd} {t_out + tpin} 0)
+ren1   en_bias_s en_bias {rpin}
+ren2   en_buf_s  en_buf  {rpin}
+ren3   pull_dn_s pull_dn {rpin}
 
 * --------------------------------------------------------------------------
 * Source, follower and load
