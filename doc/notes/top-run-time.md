@@ -245,3 +245,133 @@ iterations in 179.9 to 196.6 s a corner, and the run at 3fe0ca6 (tests,
 documents and the sequencer bench's model changed, 23.8 minutes in all) in
 198.1 to 213.4 s. Over seven CI runs the budget was met in five and missed
 in two, so it stays listed.
+
+## 8 Pin drivers through a kit buffer's resistance
+
+Every transistor bench that drives d, pd or clk (top, code, wake, power and
+pd_blocks, and the wake deck that the model bench derives) now reaches each
+pin through a series resistance `rpin` from a source that ramps as a kit
+buffer's output does, in `tpin` on pd and d and `tpin_clk` on clk. The
+model bench's step deck feeds the follower's enables the same way, because
+the sequencer's cells drive them in the macro. The three values are set
+once in `benches/fixture.spice`. The inl, stab and noise benches keep their
+kit buffers on static pins.
+
+### 8.1 Kit buffer at the pins
+
+sg13g2_buf_1 on its own rail at vdd, fed by a 50 ps ramp, was run into the
+sequencer's own input cells (`signoff sim benches/unit/pin_driver.toml
+pin_driver`, schematic sequencer). The load is the charge into the pin over
+each swing divided by vdd, the edge is taken at the pin from 10 to 90 %,
+and the output resistance is the secant from each rail to 50 mV off it. The
+table gives the results at the three corners.
+
+| corner  | load clk, pd, d (fF)  | clk rise, fall (ps) | pd rise, fall (ps) | d rise, fall (ps)      | resistance near vdd, vss (Ohm) |
+|---------|-----------------------|---------------------|--------------------|------------------------|--------------------------------|
+| tt      | 2.7, 9.4, 7.8 to 9.9  | 29, 26              | 65, 48             | 68 to 85, 47 to 56     | 1,775, 1,018                   |
+| ss_cold | 2.5, 8.9, 7.5 to 9.4  | 34, 32              | 75, 59             | 78 to 104, 56 to 64    | 2,064, 1,134                   |
+| ff_hot  | 2.9, 9.9, 8.1 to 10.4 | 25, 24              | 54, 44             | 55 to 68, 44 to 55     | 1,433, 1,077                   |
+
+The clock reaches one gate (the clock-hold OR), pd three and each d bit two
+or three. The loads are 7 to 25 % above the sums of the kit's typical
+Liberty pin capacitances (2.5 fF on clk, 8.2 fF on pd, 7.3 to 8.0 fF on d).
+They will change when the sequencer is power-gated, and the deck takes
+them from the sequencer's netlist, so it can simply be run again then. Its
+operating point failed at ss_cold without KLU, which it now sets. The
+fixture takes the slowest values of the three corners, all at ss_cold:
+2.1 kOhm (near vdd), 105 ps (the rise into d3) and 35 ps on clk.
+
+### 8.2 Choice of driver
+
+Both drivers were run on the top bench at ss_cold and tt, two runs at a
+time: a kit buffer on vdrv in front of each pin, fed by the 50 ps ramps,
+and `rpin` fed by ramps as long as the buffer's edge. The table compares
+them with main's decks (14ac6aa), whose pins are driven straight from the
+50 ps sources.
+
+| pins                 | corner  | time points | iterations | transient time (s) | wakeup_ns | ready_lead_ns | err_mv | held_mv |
+|----------------------|---------|------------:|-----------:|-------------------:|----------:|--------------:|-------:|--------:|
+| straight, 50 ps      | ss_cold | 9,219       | 33,513     | 164.6              | 231.93    | 47.666        | 10.216 | 20.82   |
+| rpin, buffer's edge  | ss_cold | 9,533       | 35,217     | 175.9              | 231.89    | 47.686        | 10.216 | 14.39   |
+| kit buffers          | ss_cold | 10,157      | 39,547     | 228.9              | 231.93    | 47.672        | 10.216 | 24.19   |
+| straight, 50 ps      | tt      | 9,518       | 34,327     | 162.7              | 231.79    | 66.153        | 4.883  | 25.22   |
+| rpin, buffer's edge  | tt      | 9,541       | 33,966     | 161.9              | 231.75    | 66.155        | 4.883  | 9.70    |
+| kit buffers          | tt      | 10,501      | 39,149     | 200.0              | 231.78    | 66.143        | 4.883  | 23.99   |
+
+The series resistance cost 5 % more iterations at ss_cold and 1 % fewer at
+tt, and the kit buffers 18 % and 14 % more, so the series resistance was
+chosen. Both ran through at both corners. Wake-up and ready lead moved by
+at most 0.04 ns and 0.02 ns, against 0.5 ns and 0.4 ns between reltol 1e-3
+and 1e-4 (section 4), and the error by less than 1 uV.
+
+The held figure moved by up to 16 mV with either driver. It is the largest
+sample of |vout| before pull_dn crosses mid-rail, 35 to 60 ns after the
+release, where vout falls by about 20 mV in one time step of 60 to 80 ps.
+The figure therefore follows where the time points fall. Interpolated at
+that crossing, vout agreed within 2 mV between the three drivers at each
+wake-up (-29.2 to -30.0 mV at tt, -26.0 to -27.9 mV at ss_cold). The
+figure stayed between 8 and 25 mV in these runs, against its limit of
+50 mV.
+
+### 8.3 Cost and figures of each bench
+
+Each bench was run with main's decks (before) and with the committed decks
+(after), `signoff sim` on this machine, schematic blocks with the extracted
+string, two runs at a time. The power deck prints no rusage, so its time
+points and iterations come from the same decks run again in ngspice with
+`.option acct` (the seconds are those of the `signoff sim` runs). The table
+gives the cost.
+
+| bench | corner  | time points, before | after | iterations, before | after  | transient time (s), before | after |
+|-------|---------|--------------------:|------:|-------------------:|-------:|---------------------------:|------:|
+| top   | ss_cold | 9,219               | 9,533 | 33,513             | 35,217 | 164.6                      | 180.4 |
+| top   | tt      | 9,518               | 9,541 | 34,327             | 33,966 | 162.7                      | 182.9 |
+| code  | tt      | 3,484               | 3,515 | 12,501             | 12,642 | 63.9                       | 59.0  |
+| wake  | ss_cold | 2,279               | 2,361 | 7,292              | 7,594  | 33.5                       | 34.5  |
+| wake  | ff_hot  | 2,345               | 2,350 | 7,576              | 7,471  | 36.7                       | 34.7  |
+| power | tt      | 7,521               | 7,347 | 23,971             | 22,874 | 121.9                      | 110.7 |
+| power | ff_hot  | 7,052               | 7,002 | 22,378             | 22,125 | 104.6                      | 105.5 |
+
+The top runs after are the same decks as the series-resistance runs of
+section 8.2, with the same time points and iterations, and took 180.4 s
+against 175.9 s and 182.9 s against 161.9 s, so the time alone spreads by
+up to 13 % on this machine. Scaled by the iterations, the CI run at e653075
+would have taken about 226 s at ss_cold and 215 s at tt. The other three
+corners were not run with the new drivers, and the budget stays listed.
+
+The table below gives the figures before and after.
+
+| bench     | corner  | figure          | before   | after    |
+|-----------|---------|-----------------|---------:|---------:|
+| code      | tt      | ready_hold_mv   | 0.00756  | 0.00723  |
+| code      | tt      | ready_lead_ns   | 10.520   | 10.532   |
+| power     | tt      | idd_pd_ua       | 0.015128 | 0.015647 |
+| power     | tt      | idd_on_ua       | 29.430   | 29.430   |
+| power     | tt      | iref_pd_ua      | 0.000201 | 0.000201 |
+| power     | ff_hot  | idd_pd_ua       | 0.97869  | 0.97838  |
+| power     | ff_hot  | idd_on_ua       | 31.020   | 31.019   |
+| power     | ff_hot  | iref_pd_ua      | 0.005567 | 0.005567 |
+| wake      | ss_cold | wakeup_ns       | 231.93   | 231.89   |
+| wake      | ss_cold | ready_lead_ns   | 66.469   | 66.472   |
+| wake      | ss_cold | err_mv          | 10.213   | 10.213   |
+| wake      | ss_cold | held_mv         | 7.84     | 7.96     |
+| wake      | ff_hot  | wakeup_ns       | 231.69   | 231.65   |
+| wake      | ff_hot  | ready_lead_ns   | 68.187   | 68.196   |
+| wake      | ff_hot  | err_mv          | 0.0204   | 0.0204   |
+| wake      | ff_hot  | held_mv         | 12.60    | 10.63    |
+| top       | ss_cold | wakeup_ns       | 231.93   | 231.89   |
+| top       | ss_cold | ready_lead_ns   | 47.666   | 47.686   |
+| top       | ss_cold | err_mv          | 10.216   | 10.216   |
+| top       | ss_cold | held_mv         | 20.82    | 14.39    |
+| top       | tt      | wakeup_ns       | 231.79   | 231.75   |
+| top       | tt      | ready_lead_ns   | 66.153   | 66.155   |
+| top       | tt      | err_mv          | 4.883    | 4.883    |
+| top       | tt      | held_mv         | 25.22    | 9.70     |
+| pd_blocks | ff_hot  | total_na        | 972.54   | 972.54   |
+
+The power-down current at tt rose by 0.5 nA, and at ff_hot, where its row
+binds, it fell by 0.3 nA. The pd_blocks bench is an operating point, so
+`rpin` changes nothing there. The model bench (`signoff sim`, tt and
+ss_hot) gave a slew of 31.81 and 26.55 V/us, a delay of 25.20 and 25.74 ns
+and a model error of 1.92 and 2.93 %, against 31.83 and 26.55 V/us, 25.24
+and 25.76 ns and 1.93 and 2.92 % in the CI run at 3fe0ca6.
