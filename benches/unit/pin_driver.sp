@@ -4,12 +4,12 @@ ONDAC pin driver: a kit buffer as seen from the macro's digital pins
 * ==========================================================================
 
 * Each pin of the sequencer is driven by sg13g2_buf_1 on its own rail from
-* a 50 ps ramp, like the benches' sources. The deck prints each pin's load
-* (charge over the swing, c_PIN_ff), the 10-90 % edges at the pin
-* (PIN_rise_ps, PIN_fall_ps) and the buffer's output resistance near each
-* rail (secant from the rail to 50 mV off it, r_high_ohm, r_low_ohm). The
-* loads are the sequencer's own input cells, so the figures follow them
-* when those cells change.
+* a 50 ps ramp. The deck prints each pin's load (charge over the swing,
+* c_PIN_ff), the 10-90 % edges at the pin (PIN_rise_ps, PIN_fall_ps) and
+* the buffer's output resistance near each rail (secant from the rail to
+* 50 mV off it, r_high_ohm, r_low_ohm). The loads are the sequencer's own
+* input cells, so the figures follow them when those cells change. Run:
+*   signoff sim benches/unit/pin_driver.toml pin_driver --corner CORNER
 
 * --------------------------------------------------------------------------
 * Timeline
