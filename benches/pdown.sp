@@ -25,14 +25,23 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 * The d pins sit high, where every input gate of the unpowered cells has
 * the full supply across its oxide.
-vclk   clk   0 pulse(0 {vdd} 0 50p 50p {tclk/2 - 50p} {tclk})
-vpd    pd    0 {vdd}
-vdhi   dhi   0 {vdd}
+vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
+vpd    pd_s  0 {vdd}
+vdhi   dhi_s 0 {vdd}
+
+rclk   clk_s clk  {rpin}
+rpd    pd_s  pd   {rpin}
+rd0    dhi_s d0   {rpin}
+rd1    dhi_s d1   {rpin}
+rd2    dhi_s d2   {rpin}
+rd3    dhi_s d3   {rpin}
+rd4    dhi_s d4   {rpin}
+rd5    dhi_s d5   {rpin}
 
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
-xdut   vref_hi vref_lo ibias dhi dhi dhi dhi dhi dhi pd clk vout ready vdd 0 ondac
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
 cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
