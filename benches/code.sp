@@ -37,7 +37,8 @@ vib    ibias_m ibias 0
 * Each pin is reached through rpin from a source that ramps as a kit
 * buffer's output does (fixture.spice).
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0)
+vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0
++                  {tw+1.7n} 0 {tw+1.9n} 0 {tw+2.1n} 0 {tw+2.3n} 0 {tw+2.5n} 0 {tw+2.7n} 0 {tw+2.9n} 0 {tw+3.1n} 0)
 * codes 21, 42, 63 (pulse), 42, 0
 vd0    d0_s  0 pwl(0 {vdd} {tbef} {vdd} {tbef+tpin} 0 {tpul} 0 {tpul+tpin} {vdd}
 +                  {tpend} {vdd} {tpend+tpin} 0)
@@ -58,6 +59,17 @@ rd3    d3_s  d3   {rpin}
 rd4    d4_s  d4   {rpin}
 rd5    d5_s  d5   {rpin}
 
+* Time-step marks
+* These sources drive nothing. Their corners put time-step breakpoints
+* 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
+* and the pd source has some every 0.2 ns from 1.7 to 3.1 ns after its
+* release, where the power gate lets the sequencer's reset go
+* (doc/notes/top-run-time.md).
+vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})
+rmark2 mark2 0 1k
+
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
@@ -69,7 +81,7 @@ xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 * Fast pin ramps put a breakpoint where the input cells switch, and
 * with them the run holds at every corner with reltol 1e-3 and the default
 * trtol, at a quarter of the time points of reltol 1e-4 and trtol 1.
-.option klu reltol=1e-3 trtol=7
+.option klu reltol=1e-3 trtol=7 rshunt=1e13
 .tran 1n {tstop}
 
 .control

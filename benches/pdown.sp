@@ -46,7 +46,7 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save i(vvdd) i(vib) i(vhi) i(vlo) i(vclk) i(vpd) i(vdhi) v(xdut.vdd_g) v(vout)
-.option klu
+.option klu rshunt=1e13
 .tran 1n {tstop}
 
 * Five whole clock periods after the first

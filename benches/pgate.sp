@@ -29,7 +29,8 @@ vib    ibias_m ibias 0
 * Clock, power-down and code
 * --------------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0)
+vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0
++                  {tw+1.7n} 0 {tw+1.9n} 0 {tw+2.1n} 0 {tw+2.3n} 0 {tw+2.5n} 0 {tw+2.7n} 0 {tw+2.9n} 0 {tw+3.1n} 0)
 vdhi   dhi_s 0 {vdd}
 
 rclk   clk_s clk  {rpin}
@@ -41,6 +42,17 @@ rd3    dhi_s d3   {rpin}
 rd4    dhi_s d4   {rpin}
 rd5    dhi_s d5   {rpin}
 
+* Time-step marks
+* These sources drive nothing. Their corners put time-step breakpoints
+* 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
+* and the pd source has some every 0.2 ns from 1.7 to 3.1 ns after its
+* release, where the power gate lets the sequencer's reset go
+* (doc/notes/top-run-time.md).
+vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})
+rmark2 mark2 0 1k
+
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
@@ -49,7 +61,7 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save v(xdut.vdd_g) v(xdut.seq_pd) v(pd) v(ready) v(vout)
-.option klu reltol=1e-3 trtol=7
+.option klu reltol=1e-3 trtol=7 rshunt=1e13
 .tran 1n {tstop}
 
 * --------------------------------------------------------------------------
@@ -61,7 +73,8 @@ xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 .meas tran t_ready when v(ready)={vdd/2} rise=1
 .meas tran rail_pd    find v(xdut.vdd_g) at={tw - 1n}
 .meas tran rail_reset find v(xdut.vdd_g) when v(xdut.seq_pd)={vdd/2} fall=1
-.meas tran rail_min   min v(xdut.vdd_g) from={tw + 60n} to={tstop}
+* from after the rail's rise at every corner, before any reset release
+.meas tran rail_min   min v(xdut.vdd_g) from={tw + 1.8n} to={tstop}
 .meas tran rail_up_ns        param='(t_rail - t_pd) * 1e9'
 .meas tran reset_ns          param='(t_reset - t_pd) * 1e9'
 .meas tran reset_after_rail_ns param='(t_reset - t_rail) * 1e9'

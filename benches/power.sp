@@ -27,7 +27,8 @@ vib    ibias_m ibias 0
 * Clock running throughout, pd released once, code 32
 * --------------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {twake} {vdd} {twake+tpin} 0)
+vpd    pd_s  0 pwl(0 {vdd} {twake} {vdd} {twake+tpin} 0
++                  {twake+1.7n} 0 {twake+1.9n} 0 {twake+2.1n} 0 {twake+2.3n} 0 {twake+2.5n} 0 {twake+2.7n} 0 {twake+2.9n} 0 {twake+3.1n} 0)
 vd5    d5_s  0 {vdd}
 vd0    dlo_s 0 0
 
@@ -40,6 +41,17 @@ rd3    dlo_s d3   {rpin}
 rd4    dlo_s d4   {rpin}
 rd5    d5_s  d5   {rpin}
 
+* Time-step marks
+* These sources drive nothing. Their corners put time-step breakpoints
+* 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
+* and the pd source has some every 0.2 ns from 1.7 to 3.1 ns after its
+* release, where the power gate lets the sequencer's reset go
+* (doc/notes/top-run-time.md).
+vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})
+rmark2 mark2 0 1k
+
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
@@ -48,7 +60,7 @@ cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 
 .save i(vvdd) i(vib) i(vhi) i(vlo) v(vout) v(ready)
-.option klu
+.option klu rshunt=1e13
 .tran 1n {tstop}
 
 * Power-down: ten clock periods before pd falls, clock running.

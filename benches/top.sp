@@ -12,14 +12,18 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 * and just before a rising clock edge, then code steps 0, 21, 42, 63 while
 * awake, then pd. The clock reaches the sequencer only when the power gate
 * releases its reset, trail after pd falls, so each release comes trail
-* earlier. The control block measures trail at the corner first.
+* earlier. The control block measures trail at the corner first. A release
+* 0.2 to 1.5 ns before an edge leaves the sample latch too short a low
+* phase, so the first load waits for a second sample and ready comes one
+* period later. The two early releases sit 1.2 ns and 0.45 ns before their
+* edges, inside that window at the slow and the fast corners.
 .param tclk  = {1/fclk}
 .param trail = 2n
-.param tw1 = {2*tclk + 3n - trail}    tp1 = {tw1 + 770n}
-.param tw2 = {29*tclk - 3n - trail}   tp2 = {tw2 + 400n}
+.param tw1 = {2*tclk + 3n - trail}       tp1 = {tw1 + 770n}
+.param tw2 = {29*tclk - 1.2n - trail}    tp2 = {tw2 + 400n}
 .param tc0 = {tp2 + 50n}
-.param tw3 = {45*tclk + 3n - trail}   tp3 = {tw3 + 400n}
-.param tw4 = {60*tclk - 3n - trail}
+.param tw3 = {45*tclk + 3n - trail}      tp3 = {tw3 + 400n}
+.param tw4 = {60*tclk - 0.45n - trail}
 .param tc1 = {tw4 + 400n}     tc2 = {tc1 + 400n}
 .param tc3 = {tc2 + 400n}     tc4 = {tc3 + 400n}
 .param tp4 = {tc4 + 400n}     tstop = {tp4 + 60n}
@@ -43,10 +47,10 @@ vib    ibias_m ibias 0
 * buffer's output does (fixture.spice). Kit buffers in their place cost
 * 12 to 15 % more iterations.
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0 {tp1} 0 {tp1+tpin} {vdd}
-+                  {tw2} {vdd} {tw2+tpin} 0 {tp2} 0 {tp2+tpin} {vdd}
-+                  {tw3} {vdd} {tw3+tpin} 0 {tp3} 0 {tp3+tpin} {vdd}
-+                  {tw4} {vdd} {tw4+tpin} 0 {tp4} 0 {tp4+tpin} {vdd})
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0 {tw1+trail-0.1n} 0 {tp1} 0 {tp1+tpin} {vdd}
++                  {tw2} {vdd} {tw2+tpin} 0 {tw2+trail-0.1n} 0 {tp2} 0 {tp2+tpin} {vdd}
++                  {tw3} {vdd} {tw3+tpin} 0 {tw3+trail-0.1n} 0 {tp3} 0 {tp3+tpin} {vdd}
++                  {tw4} {vdd} {tw4+tpin} 0 {tw4+trail-0.1n} 0 {tp4} 0 {tp4+tpin} {vdd})
 * codes 63, 32 (in pd), 0, 21, 42, 63
 vd0    d0_s  0 pwl(0 {vdd} {tc0} {vdd} {tc0+tpin} 0 {tc2} 0 {tc2+tpin} {vdd}
 +                  {tc3} {vdd} {tc3+tpin} 0 {tc4} 0 {tc4+tpin} {vdd})
@@ -67,6 +71,17 @@ rd3    d3_s  d3   {rpin}
 rd4    d4_s  d4   {rpin}
 rd5    d5_s  d5   {rpin}
 
+* Time-step marks
+* These sources drive nothing. Their corners put time-step breakpoints
+* 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
+* and the pd source has one 0.1 ns before each reset release. Without them
+* the run stopped with 'timestep too small' on a clock edge or at the
+* release at three of five corners (doc/notes/top-run-time.md).
+vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
+rmark1 mark1 0 1k
+vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})
+rmark2 mark2 0 1k
+
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
@@ -79,7 +94,7 @@ xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 * Fast pin ramps put a breakpoint where the input cells switch, and
 * with them the run holds at every corner with reltol 1e-3 and the default
 * trtol, at a quarter of the time points of reltol 1e-4 and trtol 1.
-.option klu reltol=1e-3 trtol=7
+.option klu reltol=1e-3 trtol=7 rshunt=1e13
 .tran 1n {tstop}
 
 .control

@@ -35,12 +35,15 @@ SOURCES = {
     "inl": "schematic blocks, extracted string",
     "stab": "schematic blocks, extracted string",
     "power": "schematic blocks, extracted string",
+    "pdown": "schematic blocks, extracted string",
+    "pgate": "schematic blocks, extracted string",
     "noise": "schematic blocks, extracted string, .noise",
     "model": "model against schematic blocks, extracted string",
     "seq": "logic, RTL and gate netlist in Icarus",
     "flow": "routed sequencer layout (ORFS)",
 }
-POWERDOWN = [("seq_na", "sequencer"), ("string_na", "string, S_top and its inverter"),
+POWERDOWN = [("seq_na", "header and gated sequencer"), ("gate_na", "always-on gates of the power gate"),
+             ("pin_na", "pd, clk and d pins"), ("string_na", "string, S_top and its inverter"),
              ("tree_na", "tree"), ("ota_na", "follower"), ("bias_na", "bias block and ibias pin"),
              ("ref_na", "reference pins"), ("total_na", "total")]
 STYLE = dict(dpi=110, bbox_inches="tight")

@@ -305,3 +305,151 @@ were not rerun on the fixed version.
      - The Icarus benches drive pd from an initial block. The transistor
        benches start from a DC operating point with pd high.
      - ``tests/seq``.
+
+4 Review of the signed-off macro
+================================
+
+The signed-off macro was run from a clean clone and then reviewed on the
+transistors, and the plan's section on work after the specification was
+reviewed by reading. R23 to R25 belong to the offset trim and the drawn core
+and are listed with those parts. The figures in the failing cases come from
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The power-down row holds on nominal devices only: 0.979 uA at ff_hot,
+       and 0.972 to 1.031 uA on 30 mismatch samples, 18 of them over 1 uA.
+       The sequencer's cells draw 0.81 uA of it.
+     - serious
+     - The sequencer runs on a gated rail behind ``ondac_pgate``: a header,
+       a rail discharge, a rail-up latch and release delay that hold the
+       sequencer in reset until its rail is up, gates on vdd for the
+       enables and pull_dn, and low clamps on the code and ready
+       (doc/notes/power-gate.md).
+     - pdown bench at ff_hot on 30 samples (``powerdown_every_die``, at
+       most 0.5 uA); power bench (``idd_powerdown``); pgate bench at every
+       corner (``reset_hold``); planted fault
+       ``reset_with_pd``; sequencer bench and reset test through the gate's
+       logic model.
+   * - R20
+     - vout sits at -49 to -61 mV, driven by nothing, for 30 to 45 ns after
+       the pull-down's release, because the PMOS output switch cannot pass
+       the clamped amplifier node.
+     - moderate
+     - The output switch is a transmission gate whose NMOS half
+       (0.3 / 0.18 um) closes first, and the pull-down is 0.3 / 0.13 um
+       (doc/notes/output-switch-wake.md).
+     - top bench at every corner (``release_low``, at least -20 mV;
+       ``release_rise``, at most 10 ns).
+   * - R21
+     - The benches drive d, pd and clk straight from ideal sources.
+     - moderate
+     - Every transistor bench reaches the pins through 2.1 kOhm from ramps
+       of 105 ps (35 ps on clk), the output resistance and slowest edges of
+       a kit buffer at ss_cold (``benches/unit/pin_driver.sp``). Kit
+       buffers in their place cost 18 % more iterations at ss_cold.
+     - every transistor bench; cost in doc/notes/top-run-time.md.
+   * - R22
+     - CI took 35 minutes, over its aim of 30, three quarters of it in the
+       inl bench's gmin stepping.
+     - moderate
+     - The inl sweep steps the codes in Gray order (about 7,000 iterations a
+       run in place of 17,500).
+     - CI wall time and CPU minutes in the README, from the final CI run.
+   * - R26
+     - A transmission-gate output switch puts an NMOS across the full
+       supply at VGS = 0 in power-down.
+     - moderate
+     - The NMOS half is 0.3 / 0.18 um. The kit's lv NMOS leaks more at
+       longer lengths at ff_hot, so 0.18 um is the best length allowed. The
+       follower draws 66 nA in power-down at ff_hot, against 63 nA before.
+     - pd_blocks bench; ``powerdown_every_die`` on 30 samples.
+   * - R27
+     - Once the clock reaches the sequencer only after its rail is up, the
+       top bench's two release phases no longer test the clock let in just
+       before and just after a rising edge, and the Icarus benches never
+       see the isolation, reset hold and clock hold.
+     - moderate
+     - The top bench measures the delay from pd release to the sequencer's
+       reset release at its corner first, and releases pd that much ahead,
+       so the clock is let in 3 ns before and 3 ns after a rising edge. The
+       Icarus benches run the sequencer behind a logic model of the gate
+       (``rtl/ondac_pgate.sv``), with one-period pd pulses, releases near
+       edges and pd starting unknown.
+     - top bench at every corner; sequencer bench and reset test
+       (``seq_bench``, ``seq_reset``); ``tests/test_seq.py``.
+   * - R28
+     - The power-down budget counted the header and the gated cells twice
+       and gave the always-on gates too little.
+     - minor
+     - One line a leakage path in the datasheet's power-down table.
+     - pd_blocks bench, datasheet section on power-down current.
+   * - R29
+     - The inl runs alone take about 28 minutes of 8 cores.
+     - minor
+     - As R22.
+     - CI times in the README.
+
+5 Review of the power gate
+==========================
+
+The power gate was reviewed by a reviewer who read only the specification,
+the plan and the changed files (``ip/ondac_pgate.spice``,
+``ip/ondac.spice``, the sequencer's RTL and gate netlist, the gate's logic
+model, the follower and bias block, and the pgate, pdown and top decks). The
+project's string, tree and fixture were not given, so the reviewer ran the
+cases in ngspice on a harness of its own: the gate, the sequencer's cells,
+the follower and the bias block, with 5 fF on each code line and vsel from
+a source through 50 kOhm. It worked pd releases at 25 phases around the
+clock's edges at ff_hot and ss_hot, the rail's rise and the reset's release
+at the five corners, one-period pd pulses at five steps of the wake-up, vdd
+ramping from 0 with pd at 1, d changing at the release, the power-down
+leakage on 12 mismatch samples at ff_hot, and the kit cells that take an
+always-on signal, for forward bias. Every case held but the three below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The reset lets go 0.19 to 0.53 ns before a rising edge at ff_hot
+       (0.43 to 1.13 ns at ss_hot, about 1.0 to 1.5 ns at ss_cold). The
+       first gated edge then comes before the sample latch has taken d, so
+       the first load waits for a second sample, and ready comes one period
+       later (268 against 237 ns at ff_hot in the harness). The top bench
+       let the clock in 3 ns from an edge only, so its wake-up was about
+       one period short of the worst phase.
+     - moderate
+     - Not changed in the design; the same hazard was L1 before the power
+       gate. The top bench's two early releases now let the reset go
+       1.2 ns and 0.45 ns before their edges, inside the window at the slow
+       and the fast corners, so the wake-up row includes the late phase.
+     - top bench at every corner (``wakeup``, ``ready_not_early``).
+   * - P2
+     - The gate's logic model took its delays from four corners only. At
+       ss_hot the rail reaches 90 % 1.52 ns and the reset lets go 2.94 ns
+       after pd falls, later than the model's 1.0 and 2.3 ns.
+     - minor
+     - The model takes 1.6 ns and 3.1 ns, above the slowest corner.
+     - sequencer bench and reset test (``seq_bench``, ``seq_reset``).
+   * - P3
+     - The header's comment gave 9 nA off at ff_hot, where it draws 15.6 to
+       18.8 nA on 12 samples, and the power-down budget had no line for the
+       pins' leakage into the unpowered cells (2.6 nA).
+     - minor
+     - The comment gives the measured figure, and the datasheet's
+       power-down table has a line for the pins.
+     - pd_blocks bench; ``powerdown_every_die`` on 30 samples.

@@ -19,13 +19,19 @@ xhdp   hdr_g   pd_b    vdd   vdd  sg13_lv_pmos w=2u   l=0.25u ad=0.68p as=0.68p 
 
 * Header
 * Four units of 4 um at 0.25 um: about 0.1 V of drop at 0.4 mA at ss_cold,
-* and 9 nA off at ff_hot across the full supply, against 52 nA at 0.13 um.
-* The gated cells' own leakage stacks below it, so the rail settles where
-* both currents meet.
+* and 15 to 19 nA off at ff_hot across the full supply, against about
+* 100 nA at 0.13 um.
 xhdr1  vdd_g   hdr_g   vdd   vdd  sg13_lv_pmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xhdr2  vdd_g   hdr_g   vdd   vdd  sg13_lv_pmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xhdr3  vdd_g   hdr_g   vdd   vdd  sg13_lv_pmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xhdr4  vdd_g   hdr_g   vdd   vdd  sg13_lv_pmos w=4u l=0.25u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* Rail discharge
+* Holds the rail at vss in power-down. Left to leakage, the rail rested at
+* 180 mV at ss_cold and 7 mV at ff_hot, on currents of femtoamperes at
+* -40 C, and the whole macro's operating point failed there. The header's
+* leakage now flows through this device instead of the cells.
+xdis   vdd_g   hdr_g   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Rail decoupling
 * The rail dips for about 0.5 ns on each clock edge, by 9.5 % of vdd at

@@ -4,11 +4,13 @@
 
 `timescale 1ns / 1ps
 
-// Slowest rail and latest reset release of the pgate bench's transistor runs
-// (tt, ss_cold, fs_cold and ff_hot), both from the fall of pd.
+// Slowest rail and latest reset release over the five corners, rounded up:
+// the rail reaches 90 % of vdd 1.52 ns and the reset lets go 2.98 ns after
+// pd falls at ss_hot (pgate and top benches, schematic blocks with the
+// extracted string).
 module ondac_pgate #(
-  parameter real RAIL_NS  = 1.0,
-  parameter real RESET_NS = 2.3
+  parameter real RAIL_NS  = 1.6,
+  parameter real RESET_NS = 3.1
 ) (
   input  logic       pd,
   input  logic       clk,

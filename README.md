@@ -17,10 +17,23 @@ S_top disconnects it in power-down. A binary tree of 126 CMOS transmission
 gates selects the tap into the non-inverting input of a 5T follower with an
 NMOS pair. The follower's tail is mirrored from the 20 uA bias pin through
 switches that open in power-down, when an NMOS also pulls the output to
-ground. A sequencer synthesised onto the kit's standard cells enables the
-bias and the string at once when pd falls, the buffer at the first clock
-edge, releases the pull-down at the second, and raises ready five edges
-later. The tree takes the sequencer's code register, not the d pins.
+ground. The output switch is a transmission gate whose NMOS half closes
+first, so vout is driven from ground as soon as the pull-down lets go. A
+sequencer synthesised onto the kit's standard cells enables the bias and
+the string when its reset lets go, the buffer at the first clock edge,
+releases the pull-down at the second, and raises ready five edges later.
+The tree takes the sequencer's code register, not the d pins.
+
+The sequencer runs on a gated rail behind the hand-written power gate
+`ondac_pgate`. In power-down its PMOS header is off and an NMOS holds the
+rail at ground, so the sequencer's cells draw only the header's leakage.
+At pd release the rail is up within about 1 ns. A rail sensor then sets a
+latch, and the sequencer's reset lets go about 1 ns later (1.9 to 2.5 ns
+after pd falls over the corners). The latch is cleared only by pd, so a dip
+of the rail never resets the sequencer. Gates on vdd drive the enables
+again, hold pull_dn high, and clamp the code and ready low while the
+sequencer is in reset. clk goes straight to the sequencer, whose first cell
+is the OR of clk and its reset.
 
 ```
  vref_hi --[1k]--+                        d[5:0]
@@ -32,7 +45,8 @@ later. The tree takes the sequencer's code register, not the d pins.
  vref_lo --[1k]--+-- t0                                     (-) <--------+   50 fF
                                                              | vbn       |
  ibias ----> ondac_bias (M6 diode, switches, clamps) --------+-----------+ pull-down
- clk, pd --> ondac_seq --> en_bias, en_str, en_buf, pull_dn ;  ready --> pin
+ pd -------> ondac_pgate (header, rail latch, reset, isolation) --> en_bias, en_str, en_buf, pull_dn
+ clk, d ---> ondac_seq on vdd_g -------^                             ready --> pin
 ```
 
 The technique that sets the design apart is the sizing of the follower
@@ -62,7 +76,7 @@ The macro has the pins below. Digital pins are 1.2 V CMOS on vdd.
 | ibias | input | 20 uA into the pin; the pin's switch opens in power-down |
 | d[5:0] | input | code, asynchronous to clk (timing below) |
 | pd | input | 1 = power-down, asynchronous; held at 1 while vdd ramps; pulses of at least one clock period |
-| clk | input | 32 MHz; it may stop at either level; in power-down it reaches one gate only |
+| clk | input | 32 MHz; it may stop at either level; in power-down it reaches one gate of the unpowered sequencer only |
 | vout | output | 0.7 V + code x 3.125 mV into 50 fF; 0 V in power-down |
 | ready | output | 1 = vout settled; 0 in power-down |
 
@@ -74,9 +88,14 @@ of d shorter than a period therefore never reaches vout, though it drops
 ready for its width. After the load, ready rises at the falling edge of clk
 that follows the fifth rising edge. A code change therefore reaches the tree
 two and a half to three and a half periods after it, and ready comes 7.5 to
-8.5 periods after it. At pd release the register follows d until the first rising edge,
-en_buf rises at the first edge, the pull-down lets go at the second, and
-ready rises at the falling edge after the seventh.
+8.5 periods after it. At pd release the power gate holds the sequencer in
+reset for 1.9 to 2.5 ns while its rail comes up, and the edges below count
+from the first rising edge after that. From the reset's release the
+register follows d until the first rising edge, en_buf rises at the first
+edge, the pull-down lets go at the second, and ready rises at the falling
+edge after the seventh. The ready count stays at five edges after a load,
+although a wake-up settles more than a clock period before ready, because
+after a code change ready leads settling by only 10.5 ns (code bench at tt).
 
 ## 3 Results
 

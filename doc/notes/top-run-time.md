@@ -375,3 +375,62 @@ binds, it fell by 0.3 nA. The pd_blocks bench is an operating point, so
 ss_hot) gave a slew of 31.81 and 26.55 V/us, a delay of 25.20 and 25.74 ns
 and a model error of 1.92 and 2.93 %, against 31.83 and 26.55 V/us, 25.24
 and 25.76 ns and 1.93 and 2.92 % in the CI run at 3fe0ca6.
+
+## 9 Power gate and time-step marks
+
+With the sequencer behind its power gate, the top bench stopped with
+'timestep too small' in most of its runs. The runs below are `signoff sim`
+runs of the top bench, or its generated deck changed and run again in
+ngspice, on the schematic blocks with the extracted string, five to eight
+runs at a time on this machine.
+
+Three kinds of stop were seen. On a clock edge, 0.08 to 0.9 ns after it,
+while the sequencer counts (ss_cold, ss_hot, fs_cold and ff_hot in
+different versions). At the reset's release, 0.6 ns after it, where the
+sequencer leaves reset, the enables rise and the string is connected (tt
+and ss_cold). At the operating point at ss_cold, where the collapsed rail
+left the sequencer's nodes on femtoampere leakage (fixed in the design by
+the rail discharge, doc/notes/power-gate.md). The cause of the first two is
+the one of section 4: a step that has grown since the last breakpoint when
+many cells switch at once.
+
+| version at ss_cold                                           | result              | points | iterations |
+|--------------------------------------------------------------|---------------------|-------:|-----------:|
+| reltol 1e-3, rshunt 1e13                                     | stopped at 2.563 us |        |            |
+| as above, breakpoint 0.1 ns before each reset release        | stopped at 2.563 us |        |            |
+| as above, every pin through 10 Ohm in place of 2.1 kOhm      | ran through         | 9,775  | 35,649     |
+| reltol 5e-4, rshunt 1e13                                     | ran through         | 11,558 | 41,571     |
+| clk through a kit buffer, other pins through 2.1 kOhm        | ran through         | 10,321 | 40,826     |
+| every pin through a kit buffer                               | stopped at 3.110 us |        |            |
+| 40 um header units                                           | stopped at 65.0 ns, rail rise |  |       |
+| marks 0.1 to 0.45 ns after each clock edge, release marks    | stopped at 0.907 us, en_buf |  |       |
+| marks 0.1 to 1.3 ns after each clock edge, release marks     | ran through         | 17,590 | 53,838     |
+| one set of marks and reltol 5e-4                             | ran through         | 15,237 | 51,094     |
+
+A kit buffer on clk alone then stopped at ss_hot, fs_cold and ff_hot. The
+first set of marks alone ran at tt, ss_hot, fs_cold and ff_hot (13,400 to
+14,000 points, 44,200 to 45,000 iterations, 243 to 249 s) and stopped at
+ss_cold on the first gated edge of a wake-up. The decks therefore carry two
+pulse sources that drive nothing and put breakpoints 0.1, 0.2, 0.3, 0.45,
+0.6, 0.9, 1.0 and 1.3 ns after every clock edge, and the top bench one
+0.1 ns before each reset release, at the delay that it measures first. The
+wake, code, power and pgate benches, which do not measure the delay, mark
+every 0.2 ns from 1.7 to 3.1 ns after their release. Every whole-macro
+transient deck also sets rshunt to 1e13 Ohm, which held the operating point
+at ss_cold and adds at most 0.1 nA to any current that a bench reads.
+
+With these the top bench ran at all five corners (`signoff sim`, five runs
+at a time):
+
+| corner  | time points | iterations | transient time (s) |
+|---------|------------:|-----------:|-------------------:|
+| tt      | 17,676      | 52,744     | 286.4              |
+| ss_cold | 17,597      | 54,115     | 287.7              |
+| ss_hot  | 17,291      | 53,005     | 280.5              |
+| fs_cold | 17,638      | 53,838     | 290.6              |
+| ff_hot  | 17,567      | 51,766     | 282.9              |
+
+That is over the budget of 240 s a corner. The marks cost about 60 % more
+time points and 30 % more iterations than the version without the power
+gate (section 8), and the power gate's own devices add about 9 % to each
+iteration.
