@@ -35,9 +35,9 @@ xm5a foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.6
 xm5b foot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * Output capacitor
-* 340 fF is the least that holds the feedback pole at 5 f_u at ff_cold, with
-* the capacitor at its low corner.
-xc1 node vss cap_cmim w=15.1u l=15.1u
+* The pole limits need 330 fF. 410 fF keeps the mirror doublet above 3.7 f_u
+* at every corner, and slews 0.9 V in 50 to 60 ns at 8 uA.
+xc1 node vss cap_cmim w=16.5u l=16.5u
 
 * Output switch
 * In power-down vout is pulled to vss while vsel rests at vref_lo, so M4 at
