@@ -18,16 +18,13 @@ xsw ibias en_bias gate vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u 
 xcl1 gate en_bias_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * M6 diode
-* Eight units of the tail unit (3.5 um / 3 um), one instance each, so each
-* tail unit carries 1/8 of ibias (2.5 uA).
+* Five units of the tail unit (3.5 um / 3 um), one instance each, so each
+* tail unit carries 1/5 of ibias (4 uA).
 xm6a gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xm6b gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xm6c gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xm6d gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 xm6e gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm6f gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm6g gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm6h gate gate vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * vbn gate and clamp
 xtgn gate en_buf vbn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
