@@ -19,6 +19,7 @@ WAKE_AFTER_READY = 500e-9   # for one wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 PULSE = 50e-9            # code bench: a pulse this short and its return are one change
+EDGE = 0.2e-9            # a window ends this long before the pin change that ends it
 RISE = 50e-3             # vout has left the pull-down's level once above this
 CODES = 64
 PULL_DN = "v(xdut.pull_dn)"
@@ -222,8 +223,12 @@ def top_figures(table, vdd, vref_lo, vref_hi, glitch=GLITCH):
         bounds.append((when, kind))
     bounds.append((float(time[-1]), "end"))
 
+    # A window is judged up to the start of the pin edge that ends it, so a
+    # tree that follows the pins at once shows in the next window's figures.
     errors, windows = [], []
-    for (start, kind), (stop, _) in zip(bounds[:-1], bounds[1:]):
+    for (start, kind), (stop, following) in zip(bounds[:-1], bounds[1:]):
+        if following != "end":
+            stop -= EDGE
         if kind == "sleep":
             floor = window_mean(time, vout, stop - FINAL_WINDOW, stop)
             errors.append(abs(floor))

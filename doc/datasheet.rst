@@ -22,9 +22,12 @@ power-down. A binary tree of 126 CMOS transmission gates routes the selected
 tap to the non-inverting input of a 5T follower with an NMOS input pair and
 a 410 fF MIM capacitor on its amplifier node. The follower's tail is mirrored
 from the ibias pin through switches that open in power-down, when an NMOS
-also pulls the output to ground. A sequencer on the kit's standard cells
-enables the blocks in turn after power-down, registers the code and raises
-ready. The block diagram is shown below.
+also pulls the output to ground, and an output switch whose NMOS half closes
+first lets the follower drive vout up from ground. A sequencer on the kit's
+standard cells enables the blocks in turn after power-down, registers the
+code and raises ready. It runs on a gated rail behind a hand-written power
+gate, which draws only leakage in power-down and holds the sequencer in
+reset until its rail is up. The block diagram is shown below.
 
 ::
 
@@ -37,7 +40,8 @@ ready. The block diagram is shown below.
    vref_lo --[1k]--+-- t0                                      (-) <--------+   50 fF
                                                                 | vbn       |
    ibias ----> ondac_bias (diode, switches, clamps) ------------+-----------+ pull-down
-   clk, pd --> ondac_seq --> en_bias, en_str, en_buf, pull_dn ;  ready --> pin
+   pd -------> ondac_pgate (header, rail latch, reset, isolation) --> en_bias, en_str, en_buf, pull_dn
+   clk, d ---> ondac_seq on vdd_g -------^                             ready --> pin
 
 The transfer function is vout = vref_lo + code x (vref_hi - vref_lo) / 64 at
 the string's taps, that is 0.7 V to 0.896875 V in steps of 3.125 mV with the
@@ -57,7 +61,7 @@ vref_lo, vref_hi   input      0.7 V and 0.9 V reference taps, each through 1 kOh
 ibias              input      20 uA into the pin, switched off in power-down
 d[5:0]             input      code, asynchronous to clk
 pd                 input      1 = power-down, asynchronous, held at 1 while vdd ramps
-clk                input      32 MHz, may stop at either level
+clk                input      32 MHz, may stop at either level; reaches one gate in power-down
 vout               output     vref_lo + code x LSB into 50 fF, 0 V in power-down
 ready              output     1 = vout settled, 0 in power-down
 =================  =========  ===============================================================
@@ -75,12 +79,13 @@ event                                                time                 note
 d change to ready low                                no clock needed      combinational
 d change to code register load                       2.5 T to 3.5 T       d stable for a whole period
 d change to ready high                               7.5 T to 8.5 T       five edges after the load
-pd release to en_bias and en_str                     no clock needed      bias and string start at once
-pd release to en_buf                                 first rising edge    the amplifier node is clamped until
+pd release to reset release                          1.9 to 3.0 ns        power gate: rail up, then a delay
+reset release to en_bias and en_str                  no clock needed      bias and string start at once
+reset release to en_buf                              first rising edge    the amplifier node is clamped until
                                                                           the pull-down lets go
-pd release to pull-down release                      second rising edge
-pd release to ready high                             falling edge after   234 ns after an edge-aligned release
-                                                     the seventh rising
+reset release to pull-down release                   second rising edge
+reset release to ready high                          falling edge after   one period later if the reset lets go
+                                                     the seventh rising   0.2 to 1.5 ns before an edge
                                                      edge
 pd pulse width                                       at least 1 T         shorter pulses may be missed
 ===================================================  ===================  =========================================
@@ -135,27 +140,32 @@ junction areas and estimated wire loads), so the sign-off labels them
 "schematic". The DNL and mid-code rows are over 30 mismatch samples with a
 fixed seed, the mid-code figure as the mean plus 3 sigma. Rows marked
 stretch gate nothing. The limits are the specification's, and the rows
-named held_at_wake, iref_powerdown, code_ready_hold, code_ready_not_early
-and buffer_slew are the project's own.
+named held_at_wake, release_low, release_rise, iref_powerdown,
+code_ready_hold, code_ready_not_early, buffer_slew, buffer_pole,
+powerdown_every_die and reset_hold are the project's own. The buffer_slew
+row misses at every corner and is listed in ``signoff/pending`` with its
+three attempts (note on the follower's slew).
 
 .. include:: tables/rows.rst
 
 5 Power-down current
 ====================
 
-In power-down the sequencer holds every register in reset and its clock
-gate still, the string, the bias and the follower are switched off, and
-vout is pulled to vss. The current that remains is leakage. The table gives it block
-by block from an operating point of the pd_blocks bench (clock stopped low,
-code 32, schematic blocks with the extracted string), where each block takes vdd
-through its own source. The power row of section 4 is a transient average
-with the clock running, so it reads slightly higher.
+In power-down the sequencer's rail is off and held at vss, the string, the
+bias and the follower are switched off, and vout is pulled to vss. The
+current that remains is leakage. The table gives it one line a leakage path
+from an operating point of the pd_blocks bench (clock stopped low, code 32,
+schematic blocks with the extracted string), where each block takes vdd
+through its own source. The header's current is the gated cells' leakage,
+since the two are in series. The power rows of section 4 are transient
+averages with the clock running, and the powerdown_every_die row holds the
+same current with the pins' leakage on 30 mismatch samples at ff_hot.
 
 .. include:: tables/powerdown.rst
 
-The sequencer's standard cells carry most of the current at ff_hot. Its
-latches and flip-flops are near the floor of this architecture, so the margin
-to the 1 uA limit stays small.
+The tree's select inverters and the follower now carry most of the current
+at ff_hot, and the sequencer behind its header draws less than a tenth of
+what it drew on vdd.
 
 6 Noise
 =======
@@ -247,9 +257,9 @@ is recorded in ONDAC model code steps, with the tt parameters.
 
 The wake-up at code 63 at every corner is shown below, from the model
 bench's whole-circuit run (schematic blocks, extracted string) and the model with
-that corner's parameters. The dip after the pull-down lets go is the charge
-of the output switch, which conducts only once the amplifier node has risen
-by a threshold.
+that corner's parameters. The small dip as the pull-down lets go is charge
+from the pull-down's channel, shared with the amplifier node through the
+output switch.
 
 .. image:: figures/wakeup.png
 
@@ -280,6 +290,8 @@ shown below. The rest of the macro is not drawn.
 11 Open items
 =============
 
-An offset trim of the buffer is not built. The top bench's run time of at
-most 4 minutes a corner, a budget of the project's plan and not a row, was
-missed in two of seven CI runs and stays listed in ``signoff/pending``.
+An offset trim of the buffer is not built. The own row on the follower's
+slew (at least 20 V/us) is missed at every corner after three attempts. The
+top bench's run time of at most 4 minutes a corner, a budget of the
+project's plan and not a row, is missed since the bench carries time-step
+marks. All three stay listed in ``signoff/pending``.

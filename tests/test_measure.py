@@ -317,6 +317,24 @@ def test_move_while_ready_high_is_caught(at_ns):
     assert figures["ready_hold_mv"] == pytest.approx(3.0, abs=0.05)
 
 
+def test_move_with_the_pin_edge_belongs_to_the_next_window():
+    # The tree following the pins at once moves vout 0.1 ns before the edge
+    # crosses mid-rail; the window that the edge ends is judged without it.
+    table = pulse_run(0)
+    time = table["time"]
+    table["v(vout)"][(time >= 599.9e-9) & (time < 630e-9)] += 3e-3
+    figures = measure.top_figures(table, VDD, LO, HI, glitch=measure.PULSE)
+    assert figures["windows"] == 2
+
+
+def test_move_before_the_pin_edge_is_not_settled():
+    table = pulse_run(0)
+    time = table["time"]
+    table["v(vout)"][(time >= 599.0e-9) & (time < 630e-9)] += 3e-3
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.top_figures(table, VDD, LO, HI, glitch=measure.PULSE)
+
+
 # --------------------------------------------------------------------------
 # Linearity
 # --------------------------------------------------------------------------

@@ -205,10 +205,10 @@ every failed item is on the list of open items in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `ondac.spice`; `generate.py` types out the regular string and tree netlists |
-| `rtl/` | the sequencer in SystemVerilog, its Yosys script, the SPICE netlist writer and the real-number model |
+| `rtl/` | the sequencer in SystemVerilog, its Yosys script, the SPICE netlist writer, the real-number model and the logic model of the power gate |
 | `flow/` | the script, constraints and settings that run the sequencer through ORFS and time it |
 | `layout/` | the string's klayout.db script, its plot, and the kit-rule script |
-| `benches/` | ngspice decks named after the figures that the sign-off reads, `measure.py` for settling and linearity, the model bench and the sequencer's Icarus benches |
+| `benches/` | ngspice decks named after the figures that the sign-off reads, the pin driver's values in `fixture.spice`, `measure.py` for settling and linearity, the model bench and the sequencer's Icarus benches |
 | `sizing/` | gm/ID sweeps and the sizing script |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | pytest of the sizing tables, the measurements, the sequencer, the layout and the kit rules; planted faults in `tests/faults/` |
