@@ -72,7 +72,8 @@ cload  vout 0 {cload}
 * --------------------------------------------------------------------------
 .control
 op
-* The header's current is the gated cells' leakage, one path in series.
+* In power-down the header's leakage flows into the rail discharge, inside
+* the power gate, and the sequencer's rail sits at vss.
 let seq_na    = i(vrail) * 1e9
 let gate_na   = (i(vpg) - i(vrail)) * 1e9
 let pin_na    = (abs(i(vpd)) + abs(i(vclk)) + abs(i(vd5)) + abs(i(vd0))) * 1e9

@@ -42,7 +42,8 @@ SOURCES = {
     "seq": "logic, RTL and gate netlist in Icarus",
     "flow": "routed sequencer layout (ORFS)",
 }
-POWERDOWN = [("seq_na", "header and gated sequencer"), ("gate_na", "always-on gates of the power gate"),
+POWERDOWN = [("seq_na", "sequencer on its rail, held at vss"),
+             ("gate_na", "power gate: header into the rail discharge, always-on gates"),
              ("pin_na", "pd, clk and d pins"), ("string_na", "string, S_top and its inverter"),
              ("tree_na", "tree"), ("ota_na", "follower"), ("bias_na", "bias block and ibias pin"),
              ("ref_na", "reference pins"), ("total_na", "total")]

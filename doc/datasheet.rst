@@ -12,8 +12,9 @@ converter's error amplifier and is switched off between set-point updates.
 From the release of power-down its output comes within half an LSB (1.6 mV)
 of the code's level in 153 to 189 ns over the corners (the model bench's
 whole-circuit run, schematic blocks with the extracted string, in the run of
-section 4), and the ready flag rises after a fixed count
-of clock edges, about 232 ns, that lies beyond that settling (section 4).
+section 4), and the ready flag rises after a fixed count of clock edges
+that lies beyond that settling, 232 to 270 ns after the release depending
+on the clock's phase (section 4).
 
 A string of 64 rhigh units between the reference taps gives the 64 levels.
 It is folded into eight rows with a dummy at each row end, so that linear
@@ -156,8 +157,8 @@ bias and the follower are switched off, and vout is pulled to vss. The
 current that remains is leakage. The table gives it one line a leakage path
 from an operating point of the pd_blocks bench (clock stopped low, code 32,
 schematic blocks with the extracted string), where each block takes vdd
-through its own source. The header's current is the gated cells' leakage,
-since the two are in series. The power rows of section 4 are transient
+through its own source. The header's leakage flows into the NMOS that holds
+the sequencer's rail at vss, so it is counted with the power gate. The power rows of section 4 are transient
 averages with the clock running, and the powerdown_every_die row holds the
 same current with the pins' leakage on 30 mismatch samples at ff_hot.
 

@@ -362,8 +362,12 @@ that review.
        inl bench's gmin stepping.
      - moderate
      - The inl sweep steps the codes in Gray order (about 7,000 iterations a
-       run in place of 17,500).
-     - CI wall time and CPU minutes in the README, from the final CI run.
+       run in place of 17,500). CI took 22 min 19 s and 137 CPU minutes on
+       8 cores at 37f5126, with the power gate, the pin drivers and the
+       time-step marks. The top bench's budget of 4 minutes a corner is
+       missed (290 to 312 s in that run) and stays open.
+     - CI wall time and CPU minutes in the README, from the CI run at
+       37f5126.
    * - R26
      - A transmission-gate output switch puts an NMOS across the full
        supply at VGS = 0 in power-down.
@@ -380,7 +384,8 @@ that review.
      - moderate
      - The top bench measures the delay from pd release to the sequencer's
        reset release at its corner first, and releases pd that much ahead,
-       so the clock is let in 3 ns before and 3 ns after a rising edge. The
+       so the clock is let in 3 ns after a rising edge in two wake-ups and
+       1.2 ns and 0.45 ns before one in the other two (see P1). The
        Icarus benches run the sequencer behind a logic model of the gate
        (``rtl/ondac_pgate.sv``), with one-period pd pulses, releases near
        edges and pd starting unknown.

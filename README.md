@@ -100,75 +100,84 @@ after a code change ready leads settling by only 10.5 ns (code bench at tt).
 ## 3 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
-this design at commit e653075 (`.ci/run` on a fresh clone, 21.3 minutes on 8
-cores, ending `SIGNOFF PASS` for both configurations). The transistor
-figures are from the kit's devices with the string's extracted layout and
-the schematic netlists of the other blocks, with estimated wire loads, so
-the sign-off labels them "schematic". The worst value over the corners that
-each row names is given with its corner. The datasheet (`doc/datasheet.rst`)
-gives every row at every corner from the CI run at 3fe0ca6, which changed
-tests, documents and the sequencer bench's model parameters only and gave
-the same figures.
+this design at commit 37f5126 (`.ci/run` on a fresh clone with an empty
+HOME). The transistor figures are from the kit's devices with the string's
+extracted layout and the schematic netlists of the other blocks, with
+estimated wire loads, so the sign-off labels them "schematic". Every bench
+drives d, pd and clk through 2.1 kOhm from ramps of a kit buffer's edge
+(benches/unit/pin_driver.sp). The worst value over the corners that each row
+names is given with its corner. The datasheet (`doc/datasheet.rst`) gives
+every row at every corner from the same run.
 
 | row | bench | source | limit | worst | where |
 |---|---|---|---|---|---|
-| wake-up from pd release at codes 63 and 32 | top | schematic, extracted string | at most 1000 ns | 232.0 ns | ss_hot |
-| ready lead over settling | top | schematic, extracted string | at least 0 ns | 42.6 ns | ss_hot |
-| whole-circuit error at the checkpoints | top | schematic, extracted string | at most 30 mV | 10.5 mV (4.9 mV at tt) | ff_hot |
-| vout held from pd release to the pull-down's release (own row) | top | schematic, extracted string | at most 50 mV | 31.7 mV | ff_hot |
+| wake-up from pd release at codes 63 and 32 | top | schematic, extracted string | at most 1000 ns | 270.4 ns | ss_hot |
+| ready lead over settling | top | schematic, extracted string | at least 0 ns | 42.5 ns | ss_hot |
+| whole-circuit error at the checkpoints | top | schematic, extracted string | at most 30 mV | 11.0 mV (4.9 mV at tt) | ff_hot |
+| vout held from pd release to the pull-down's release (own row) | top | schematic, extracted string | at most 50 mV | 4.4 mV | ff_hot |
+| lowest vout after the pull-down's release (own row) | top | schematic, extracted string | at least -20 mV | -8.0 mV | ff_hot |
+| time from the pull-down's release until vout passes 50 mV (own row) | top | schematic, extracted string | at most 10 ns | 4.8 ns | ss_cold |
 | INL, endpoint fit | inl | schematic, extracted string | at most 1 LSB | 0.123 LSB | ss_hot |
 | smallest step | inl | schematic, extracted string | at least 0 LSB | 0.937 LSB | ss_hot |
 | DNL under mismatch, 30 samples | inl | schematic, extracted string | at most 0.5 LSB | 0.198 LSB | ss_hot |
-| mid-code error with 3 sigma, 30 samples | inl | schematic, extracted string | within 30 mV | 10.4 mV | ff_hot |
+| mid-code error with 3 sigma, 30 samples | inl | schematic, extracted string | within 30 mV | 11.0 mV | ff_hot |
 | phase margin through string and tree | stab | schematic, extracted string | at least 60 deg | 80.3 deg | ss_cold |
 | active supply current | power | schematic, extracted string | at most 50 uA | 29.4 uA | tt |
-| power-down supply current | power | schematic, extracted string | at most 1 uA | 0.979 uA | ff_hot |
+| power-down supply current | power | schematic, extracted string | at most 1 uA | 0.216 uA | ff_hot |
+| power-down current with the pins, 30 samples (own row) | pdown | schematic, extracted string | at most 0.5 uA | 0.234 uA | ff_hot |
 | reference current in power-down (own row) | power | schematic, extracted string | at most 0.1 uA | 0.006 uA | ff_hot |
-| vout move while ready is high (own row) | code | schematic, extracted string | at most 1.6 mV | 0.008 mV | tt |
-| ready lead after each code change (own row) | code | schematic, extracted string | at least 0 ns | 10.5 ns | tt |
-| model wake-up against the transistors | model | model against schematic, extracted string | at most 15 % | 2.9 % | ss_hot |
-| follower slew (own row) | model | schematic, extracted string | at least 20 V/us | 25.2 V/us | ff_hot |
-| sequencer bench failures | seq | logic, RTL and gate netlist | 0 | 0 | |
-| unknown outputs after reset | seq | logic, RTL and gate netlist | 0 | 0 | |
-| routing and DRC violations of the sequencer | flow | routed sequencer layout | 0 | 0 | |
-| setup slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 13.15 ns | |
-| hold slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 0.201 ns | |
-| stretch: wake-up within 300 ns | top | schematic, extracted string | at most 300 ns | 232.0 ns | ss_hot |
+| gated rail when the sequencer's reset lets go (own row) | pgate | schematic, extracted string | at least 90 % | 99.5 % | ss_cold |
+| vout move while ready is high (own row) | code | schematic, extracted string | at most 1.6 mV | 0.027 mV | tt |
+| ready lead after each code change (own row) | code | schematic, extracted string | at least 0 ns | 10.6 ns | tt |
+| model wake-up against the transistors | model | model against schematic, extracted string | at most 15 % | 4.8 % | ff_hot |
+| follower slew (own row) | model | schematic, extracted string | at least 20 V/us | 12.1 V/us, unmet | ss_hot |
+| follower pole after the slew (own row) | model | schematic, extracted string | at most 20 ns | 16.5 ns | ss_hot |
+| sequencer bench failures | seq | logic, RTL and gate netlist | 0 | 0 |  |
+| unknown outputs after reset | seq | logic, RTL and gate netlist | 0 | 0 |  |
+| routing and DRC violations of the sequencer | flow | routed sequencer layout | 0 | 0 |  |
+| setup slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 13.15 ns |  |
+| hold slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 0.201 ns |  |
+| stretch: wake-up within 300 ns | top | schematic, extracted string | at most 300 ns | 270.4 ns | ss_hot |
 | stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | schematic, extracted string | at most 600 uVrms | 272.7 uVrms | tt |
 
-The drawn string is signed off on its own (`signoff/ondac_string.toml`, DRC,
-LVS and its rows on the extracted layout), and ended `SIGNOFF PASS` in the
-same CI run. The three planted faults of the macro's configuration (the
-tree on the code pins, a tail unit of the follower left out, and a
-sequencer whose change comparator leaves out the LSB) and the layout fault
-of the string's configuration were each caught.
+The run ended `SIGNOFF OPEN ondac`: every row passed but the own row on the
+follower's slew, which is listed in `signoff/pending`, and the four planted
+faults of the macro (the tree on the code pins, a tail unit of the follower
+left out, a sequencer whose change comparator leaves out the LSB, and the
+reset released with pd) were each caught. The drawn string is signed off on
+its own (`signoff/ondac_string.toml`, DRC, LVS and its rows on the extracted
+layout), and ended `SIGNOFF PASS ondac_string` in the same run, its layout
+fault caught.
 
-The power-down current meets its limit by only 2 %. The sequencer draws
-0.81 of the 0.97 uA at ff_hot (`signoff sim` of the pd_blocks bench at
-e653075, an operating point of the schematic blocks with the extracted
-string, datasheet section 5). The follower's A0 is 27.0 to 29.9 dB over the
-locked corners (`signoff sim` of the stab bench at 1 kHz, schematic blocks
-with the extracted string, on the follower of b557092), short of the
-published sizing's 34.8 dB, because M2's drain is its own gate in the
-follower (doc/notes/follower-gain.md). Its gain error is taken into the model
-and costs no row.
+The power gate brought the power-down current at ff_hot from 0.979 uA to
+0.216 uA on nominal devices, and to 0.211 to 0.234 uA on 30 mismatch
+samples. The sequencer's rail sits at vss in power-down, and the header's
+leakage and the always-on gates draw 53 nA together (pd_blocks bench at
+37f5126, datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns
+after pd falls, and the reset lets go 2.0 to 3.0 ns after it, at 99.5 % of
+vdd or more (pgate bench, `signoff sim` at the five corners, schematic
+blocks with the extracted string). Wake-ups whose reset lets go 0.45 ns or
+1.2 ns before a clock edge take one period more, so the wake-up row is
+268 to 270 ns. That is within 10 % of the 300 ns stretch limit, which was
+met on nominal devices and run on 30 mismatch samples at ss_hot only outside
+CI (section below). The follower's slew row is missed at every corner: the
+8 uA tail charges about 650 fF, and three resized followers reached at best
+15.2 V/us at ss_hot (doc/notes/follower-slew.md). The follower's A0 is 27.0
+to 29.9 dB over the locked corners (`signoff sim` of the stab bench at 1 kHz
+on the follower of b557092), short of the published sizing's 34.8 dB,
+because M2's drain is its own gate in the follower
+(doc/notes/follower-gain.md).
 
-The whole of CI took 21.3 minutes, within its aim of 30. The top bench took
-204 to 219 s a corner in that run, with 9,000 to 9,600 time points and
-32,000 to 34,600 iterations, within the budget of 4 minutes (240 s). The
-next CI runs took 20.9 minutes in all and 180 to 197 s a corner (d198ef4,
-documents only changed), and 23.8 minutes and 198 to 213 s (3fe0ca6). In four earlier CI runs of the same decks the top
-bench took 186 to 259 s a corner, over the budget in two of them, so the
-budget is not met reliably and stays listed in `signoff/pending` with the
-runs behind it in doc/notes/top-run-time.md.
-
-The release bars were run once at commit 4bca035 on this machine
-(`signoff run signoff/ondac.toml --release`, same netlists and benches as
-e653075), and the run ended `SIGNOFF PASS`. No row of the specification or
-of the project stays unmet, so none is listed with attempts. Two items stay
-open in `signoff/pending` and are not rows: the offset trim of the buffer,
-which the specification places after the datasheet, and the top bench's run
-time above.
+CI took 22 min 19 s on 8 cores, with 137 CPU minutes (8,136 s user and
+63 s system, `.ci/run` under `/usr/bin/time` on a fresh clone at 37f5126).
+The top bench took 290 to 312 s a corner in that run, with 17,300 to 17,700
+time points and 51,800 to 54,100 iterations. That is over its budget of
+4 minutes (240 s): the power gate's own devices and the time-step marks that
+keep the run going at every corner cost about 30 % more iterations
+(doc/notes/top-run-time.md, section 9), so the budget stays listed in
+`signoff/pending`. Three items stay open there: the slew row, the top
+bench's run time and the offset trim of the buffer, which the specification
+places after the datasheet.
 
 ## 4 Use
 
