@@ -15,8 +15,9 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 * earlier. The control block measures trail at the corner first. A release
 * 0.2 to 1.5 ns before an edge leaves the sample latch too short a low
 * phase, so the first load waits for a second sample and ready comes one
-* period later. The two early releases sit 1.2 ns and 0.45 ns before their
-* edges, inside that window at the slow and the fast corners.
+* period later. The two early releases sit about 1.05 ns and 0.3 ns before
+* their edges at mid-rail, inside that window at the slow and the fast
+* corners.
 .param tclk  = {1/fclk}
 .param trail = 2n
 .param tw1 = {2*tclk + 3n - trail}       tp1 = {tw1 + 770n}
@@ -47,7 +48,9 @@ vib    ibias_m ibias 0
 * buffer's output does (fixture.spice). Kit buffers in their place cost
 * 12 to 15 % more iterations.
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
-vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0 {tw1+trail-0.1n} 0 {tp1} 0 {tp1+tpin} {vdd}
+vpd    pd_s  0 pwl(0 {vdd} {tw1} {vdd} {tw1+tpin} 0
++                  {tw1+1.7n} 0 {tw1+1.9n} 0 {tw1+2.1n} 0 {tw1+2.3n} 0 {tw1+2.5n} 0 {tw1+2.7n} 0 {tw1+2.9n} 0 {tw1+3.1n} 0
++                  {tp1} 0 {tp1+tpin} {vdd}
 +                  {tw2} {vdd} {tw2+tpin} 0 {tw2+trail-0.1n} 0 {tp2} 0 {tp2+tpin} {vdd}
 +                  {tw3} {vdd} {tw3+tpin} 0 {tw3+trail-0.1n} 0 {tp3} 0 {tp3+tpin} {vdd}
 +                  {tw4} {vdd} {tw4+tpin} 0 {tw4+trail-0.1n} 0 {tp4} 0 {tp4+tpin} {vdd})
@@ -74,7 +77,9 @@ rd5    d5_s  d5   {rpin}
 * Time-step marks
 * These sources drive nothing. Their corners put time-step breakpoints
 * 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
-* and the pd source has one 0.1 ns before each reset release. Without them
+* and the pd source has one 0.1 ns before each reset release, and every
+* 0.2 ns from 1.7 to 3.1 ns after the first, which the delay's own run
+* crosses before it knows the delay. Without them
 * the run stopped with 'timestep too small' on a clock edge or at the
 * release at three of five corners (doc/notes/top-run-time.md).
 vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
@@ -103,12 +108,15 @@ set wr_vecnames
 option numdgt=7
 
 * Rail-up delay: pd release to the sequencer's reset release. This run
-* stops as soon as the reset has let go, since only its delay is needed.
-stop when v(xdut.seq_pd) < 0.4
+* stops as the reset begins to fall, before the sequencer and the enables
+* switch, since only its delay is needed. The delay is taken to the reset's
+* crossing of 0.95 V, 0.1 to 0.2 ns before it reaches mid-rail, so each
+* release lands that much later than the timeline names.
+stop when v(xdut.seq_pd) < 0.9
 tran 1n 90n
 let half = v(vdd)[0] / 2
 meas tran t_pd    when v(pd)=$&half fall=1
-meas tran t_reset when v(xdut.seq_pd)=$&half fall=1
+meas tran t_reset when v(xdut.seq_pd)=0.95 fall=1
 let delay = t_reset - t_pd
 let delay_ns = delay * 1e9
 echo "rail_delay_ns = $&delay_ns"

@@ -384,8 +384,9 @@ that review.
      - moderate
      - The top bench measures the delay from pd release to the sequencer's
        reset release at its corner first, and releases pd that much ahead,
-       so the clock is let in 3 ns after a rising edge in two wake-ups and
-       1.2 ns and 0.45 ns before one in the other two (see P1). The
+       so the clock is let in about 3 ns after a rising edge in two
+       wake-ups and about 1.05 ns and 0.3 ns before one in the other two
+       (see P1). The
        Icarus benches run the sequencer behind a logic model of the gate
        (``rtl/ondac_pgate.sv``), with one-period pd pulses, releases near
        edges and pd starting unknown.
@@ -439,9 +440,10 @@ always-on signal, for forward bias. Every case held but the three below.
        one period short of the worst phase.
      - moderate
      - Not changed in the design; the same hazard was L1 before the power
-       gate. The top bench's two early releases now let the reset go
-       1.2 ns and 0.45 ns before their edges, inside the window at the slow
-       and the fast corners, so the wake-up row includes the late phase.
+       gate. The top bench's two early releases now let the reset go about
+       1.05 ns and 0.3 ns before their edges, inside the window at the slow
+       and the fast corners, so the wake-up row includes the late phase
+       (268 to 270 ns at the five corners against 232 to 234 ns before).
      - top bench at every corner (``wakeup``, ``ready_not_early``).
    * - P2
      - The gate's logic model took its delays from four corners only. At

@@ -156,11 +156,16 @@ leakage and the always-on gates draw 53 nA together (pd_blocks bench at
 37f5126, datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns
 after pd falls, and the reset lets go 2.0 to 3.0 ns after it, at 99.5 % of
 vdd or more (pgate bench, `signoff sim` at the five corners, schematic
-blocks with the extracted string). Wake-ups whose reset lets go 0.45 ns or
-1.2 ns before a clock edge take one period more, so the wake-up row is
-268 to 270 ns. That is within 10 % of the 300 ns stretch limit, which was
-met on nominal devices and run on 30 mismatch samples at ss_hot only outside
-CI (section below). The follower's slew row is missed at every corner: the
+blocks with the extracted string). Wake-ups whose reset lets go about
+0.3 ns or 1.05 ns before a clock edge take one period more, so the wake-up
+row is 268 to 270 ns. That is within 10 % of the 300 ns stretch limit, so the top
+bench was also run at ss_hot on 30 mismatch samples outside CI (`signoff
+sim signoff/ondac.toml top --corner ss_hot --samples 30` at 37f5126): the
+wake-up was 270.32 to 270.44 ns and the ready lead 39.4 to 45.8 ns. One
+sample's short run that measures the reset's delay stopped on 'timestep too
+small' just after the release, which voids that run in the sign-off. Its
+main run went through, and `benches/measure.py` on its data gave 270.35 ns.
+The delay's run now stops before the release. The follower's slew row is missed at every corner: the
 8 uA tail charges about 650 fF, and three resized followers reached at best
 15.2 V/us at ss_hot (doc/notes/follower-slew.md). The follower's A0 is 27.0
 to 29.9 dB over the locked corners (`signoff sim` of the stab bench at 1 kHz
