@@ -80,7 +80,7 @@ event                                                time                 note
 d change to ready low                                no clock needed      combinational
 d change to code register load                       2.5 T to 3.5 T       d stable for a whole period
 d change to ready high                               7.5 T to 8.5 T       five edges after the load
-pd release to reset release                          1.9 to 3.0 ns        power gate: rail up, then a delay
+pd release to reset release                          2.0 to 3.0 ns        power gate: rail up, then a delay
 reset release to en_bias and en_str                  no clock needed      bias and string start at once
 reset release to en_buf                              first rising edge    the amplifier node is clamped until
                                                                           the pull-down lets go

@@ -362,12 +362,12 @@ that review.
        inl bench's gmin stepping.
      - moderate
      - The inl sweep steps the codes in Gray order (about 7,000 iterations a
-       run in place of 17,500). CI took 22 min 19 s and 137 CPU minutes on
-       8 cores at 37f5126, with the power gate, the pin drivers and the
+       run in place of 17,500). CI took 22 min 29 s and 138 CPU minutes on
+       8 cores at 0bf5d9b, with the power gate, the pin drivers and the
        time-step marks. The top bench's budget of 4 minutes a corner is
-       missed (290 to 312 s in that run) and stays open.
+       missed (283 to 315 s in that run) and stays open.
      - CI wall time and CPU minutes in the README, from the CI run at
-       37f5126.
+       0bf5d9b.
    * - R26
      - A transmission-gate output switch puts an NMOS across the full
        supply at VGS = 0 in power-down.

@@ -28,7 +28,7 @@ The sequencer runs on a gated rail behind the hand-written power gate
 `ondac_pgate`. In power-down its PMOS header is off and an NMOS holds the
 rail at ground, so the sequencer's cells draw only the header's leakage.
 At pd release the rail is up within about 1 ns. A rail sensor then sets a
-latch, and the sequencer's reset lets go about 1 ns later (1.9 to 2.5 ns
+latch, and the sequencer's reset lets go about 1 ns later (2.0 to 3.0 ns
 after pd falls over the corners). The latch is cleared only by pd, so a dip
 of the rail never resets the sequencer. Gates on vdd drive the enables
 again, hold pull_dn high, and clamp the code and ready low while the
@@ -89,18 +89,18 @@ ready for its width. After the load, ready rises at the falling edge of clk
 that follows the fifth rising edge. A code change therefore reaches the tree
 two and a half to three and a half periods after it, and ready comes 7.5 to
 8.5 periods after it. At pd release the power gate holds the sequencer in
-reset for 1.9 to 2.5 ns while its rail comes up, and the edges below count
+reset for 2.0 to 3.0 ns while its rail comes up, and the edges below count
 from the first rising edge after that. From the reset's release the
 register follows d until the first rising edge, en_buf rises at the first
 edge, the pull-down lets go at the second, and ready rises at the falling
 edge after the seventh. The ready count stays at five edges after a load,
 although a wake-up settles more than a clock period before ready, because
-after a code change ready leads settling by only 10.5 ns (code bench at tt).
+after a code change ready leads settling by only 10.6 ns (code bench at tt).
 
 ## 3 Results
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
-this design at commit 37f5126 (`.ci/run` on a fresh clone with an empty
+this design at commit 0bf5d9b (`.ci/run` on a fresh clone with an empty
 HOME). The transistor figures are from the kit's devices with the string's
 extracted layout and the schematic netlists of the other blocks, with
 estimated wire loads, so the sign-off labels them "schematic". Every bench
@@ -111,12 +111,12 @@ every row at every corner from the same run.
 
 | row | bench | source | limit | worst | where |
 |---|---|---|---|---|---|
-| wake-up from pd release at codes 63 and 32 | top | schematic, extracted string | at most 1000 ns | 270.4 ns | ss_hot |
+| wake-up from pd release at codes 63 and 32 | top | schematic, extracted string | at most 1000 ns | 270.2 ns | ss_hot |
 | ready lead over settling | top | schematic, extracted string | at least 0 ns | 42.5 ns | ss_hot |
 | whole-circuit error at the checkpoints | top | schematic, extracted string | at most 30 mV | 11.0 mV (4.9 mV at tt) | ff_hot |
 | vout held from pd release to the pull-down's release (own row) | top | schematic, extracted string | at most 50 mV | 4.4 mV | ff_hot |
 | lowest vout after the pull-down's release (own row) | top | schematic, extracted string | at least -20 mV | -8.0 mV | ff_hot |
-| time from the pull-down's release until vout passes 50 mV (own row) | top | schematic, extracted string | at most 10 ns | 4.8 ns | ss_cold |
+| time from the pull-down's release until vout passes 50 mV (own row) | top | schematic, extracted string | at most 10 ns | 4.5 ns | ss_cold |
 | INL, endpoint fit | inl | schematic, extracted string | at most 1 LSB | 0.123 LSB | ss_hot |
 | smallest step | inl | schematic, extracted string | at least 0 LSB | 0.937 LSB | ss_hot |
 | DNL under mismatch, 30 samples | inl | schematic, extracted string | at most 0.5 LSB | 0.198 LSB | ss_hot |
@@ -137,7 +137,7 @@ every row at every corner from the same run.
 | routing and DRC violations of the sequencer | flow | routed sequencer layout | 0 | 0 |  |
 | setup slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 13.15 ns |  |
 | hold slack, slow and fast, 5 % derate | flow | routed sequencer layout | at least 0 ns | 0.201 ns |  |
-| stretch: wake-up within 300 ns | top | schematic, extracted string | at most 300 ns | 270.4 ns | ss_hot |
+| stretch: wake-up within 300 ns | top | schematic, extracted string | at most 300 ns | 270.2 ns | ss_hot |
 | stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | schematic, extracted string | at most 600 uVrms | 272.7 uVrms | tt |
 
 The run ended `SIGNOFF OPEN ondac`: every row passed but the own row on the
@@ -153,15 +153,16 @@ The power gate brought the power-down current at ff_hot from 0.979 uA to
 0.216 uA on nominal devices, and to 0.211 to 0.234 uA on 30 mismatch
 samples. The sequencer's rail sits at vss in power-down, and the header's
 leakage and the always-on gates draw 53 nA together (pd_blocks bench at
-37f5126, datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns
+0bf5d9b, datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns
 after pd falls, and the reset lets go 2.0 to 3.0 ns after it, at 99.5 % of
 vdd or more (pgate bench, `signoff sim` at the five corners, schematic
 blocks with the extracted string). Wake-ups whose reset lets go about
 0.3 ns or 1.05 ns before a clock edge take one period more, so the wake-up
 row is 268 to 270 ns. That is within 10 % of the 300 ns stretch limit, so the top
 bench was also run at ss_hot on 30 mismatch samples outside CI (`signoff
-sim signoff/ondac.toml top --corner ss_hot --samples 30` at 37f5126): the
-wake-up was 270.32 to 270.44 ns and the ready lead 39.4 to 45.8 ns. One
+sim signoff/ondac.toml top --corner ss_hot --samples 30` on the decks of
+37f5126): the wake-up was 270.32 to 270.44 ns and the ready lead 39.4 to
+45.8 ns. One
 sample's short run that measures the reset's delay stopped on 'timestep too
 small' just after the release, which voids that run in the sign-off. Its
 main run went through, and `benches/measure.py` on its data gave 270.35 ns.
@@ -173,10 +174,10 @@ on the follower of b557092), short of the published sizing's 34.8 dB,
 because M2's drain is its own gate in the follower
 (doc/notes/follower-gain.md).
 
-CI took 22 min 19 s on 8 cores, with 137 CPU minutes (8,136 s user and
-63 s system, `.ci/run` under `/usr/bin/time` on a fresh clone at 37f5126).
-The top bench took 290 to 312 s a corner in that run, with 17,300 to 17,700
-time points and 51,800 to 54,100 iterations. That is over its budget of
+CI took 22 min 29 s on 8 cores, with 138 CPU minutes (8,213 s user and
+65 s system, `.ci/run` under `/usr/bin/time` on a fresh clone at 0bf5d9b).
+The top bench took 283 to 315 s a corner in that run, with 17,300 to 17,700
+time points and 52,000 to 54,000 iterations. That is over its budget of
 4 minutes (240 s): the power gate's own devices and the time-step marks that
 keep the run going at every corner cost about 30 % more iterations
 (doc/notes/top-run-time.md, section 9), so the budget stays listed in

@@ -12,9 +12,8 @@ leakage grows with threshold mismatch.
 
 The sequencer now runs on a gated rail, vdd_g, behind the hand-written block
 `ondac_pgate`. Its header (four PMOS of 4 um by 0.25 um) is off while pd is
-1. In power-down the rail collapses to 7 mV at ff_hot and 180 mV at ss_cold,
-so the header's leakage and the cells' leakage are one current in series.
-At pd release a rail sensor sets a latch, and the sequencer's reset (its pd
+1, and an NMOS holds the rail at vss, so the header's leakage flows into
+that NMOS and the cells draw nothing. At pd release a rail sensor sets a latch, and the sequencer's reset (its pd
 input) falls about 1 ns after the rail has reached 90 % of vdd. The latch is
 cleared only by pd, so a dip of the rail under load cannot reset the
 sequencer. The enables are driven again from vdd by AND gates, the code and
@@ -52,3 +51,19 @@ The first version of the top bench's rail-up measurement ran its short
 transient on to 90 ns, and that run stopped on 'timestep too small' 0.6 ns
 after the reset's release at tt. The measuring run now stops as soon as the
 reset has fallen.
+
+Left to leakage, the rail rested at 7 mV at ff_hot and 180 mV at ss_cold,
+on currents of femtoamperes at -40 C, and the whole macro's operating point
+at ss_cold failed after gmin and source stepping (top bench). The NMOS that
+now holds the rail at vss in power-down gives its nodes a level, and with
+rshunt of 1e13 Ohm in the decks the operating point converges by gmin
+stepping at every corner.
+
+## 4 Result
+
+The power bench gave 0.216 uA at ff_hot on nominal devices, and the pdown
+bench 0.211 to 0.234 uA on 30 mismatch samples with the pins' leakage
+counted (CI run at 0bf5d9b). The pgate bench gave the rail at 90 % of vdd
+1.0 to 1.6 ns after pd falls and the reset's release 2.0 to 3.0 ns after it,
+at 99.5 % of vdd or more, at the five corners (`signoff sim`, schematic
+blocks with the extracted string).

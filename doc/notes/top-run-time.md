@@ -434,3 +434,13 @@ That is over the budget of 240 s a corner. The marks cost about 60 % more
 time points and 30 % more iterations than the version without the power
 gate (section 8), and the power gate's own devices add about 9 % to each
 iteration.
+
+The same decks on 30 mismatch samples at ss_hot (`signoff sim ... --samples
+30` at 37f5126) ran through in 29 of 30 samples. In the thirtieth, the short
+run that measures the reset's delay stopped on 'timestep too small' 0.1 ns
+after the reset's release, before its stop condition (the reset below
+0.4 V) was reached, and the message voids the run in the sign-off. That run
+now stops at 0.9 V, before the release, and the pd source marks the first
+release on the same grid as the other benches. The five corners then ran
+through again (`signoff sim` at 0bf5d9b's decks, five at a time, 268 to
+270 ns wake-up).
