@@ -42,7 +42,6 @@ module ondac_model #(
   // sequencer on the gated rail
   logic       rail_up;
   logic       seq_pd;
-  logic       seq_clk;
   logic       cell_pd;
   logic       cell_clk;
   logic [5:0] cell_d;
@@ -59,7 +58,6 @@ module ondac_model #(
     .d           (d),
     .rail_up     (rail_up),
     .seq_pd      (seq_pd),
-    .seq_clk     (seq_clk),
     .cell_pd     (cell_pd),
     .cell_clk    (cell_clk),
     .cell_d      (cell_d),

@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 // Slowest rail and latest reset release over the five corners, rounded up:
-// the rail reaches 90 % of vdd 1.52 ns and the reset lets go 2.98 ns after
-// pd falls at ss_hot (pgate and top benches, schematic blocks with the
-// extracted string).
+// the rail reaches 90 % of vdd 1.57 ns and the reset lets go 2.97 ns after
+// pd falls at ss_hot (pgate bench, schematic blocks with the extracted
+// string).
 module ondac_pgate #(
   parameter real RAIL_NS  = 1.6,
   parameter real RESET_NS = 3.1
@@ -17,7 +17,6 @@ module ondac_pgate #(
   input  logic [5:0] d,
   output logic       rail_up,
   output logic       seq_pd,
-  output logic       seq_clk,
 
   // sequencer's inputs as its cells on vdd_g take them
   output logic       cell_pd,
@@ -50,18 +49,17 @@ module ondac_pgate #(
   // ------------------------------------------------------------------------
 
   // The delays are inertial, so a pd pulse shorter than one cancels it. The
-  // rail is taken as down from the rise of pd, although it decays slowly,
-  // because nothing on it may be relied on until the next reset.
+  // rail is taken as down from the rise of pd, which turns the header off
+  // and the rail discharge on.
   assign #(RAIL_NS, 0)  rail_up = ~pd;
   assign #(0, RESET_NS) seq_pd  = pd;
-  // clk reaches the sequencer directly; its own first gate ORs clk with
-  // seq_pd, which is the clock hold.
-  assign seq_clk = clk;
 
   // Unpowered cells
-  assign cell_pd  = rail_up ? seq_pd  : 1'bx;
-  assign cell_clk = rail_up ? seq_clk : 1'bx;
-  assign cell_d   = rail_up ? d       : 6'bx;
+  // clk reaches the sequencer directly; its own first gate ORs clk with
+  // seq_pd, which is the clock hold.
+  assign cell_pd  = rail_up ? seq_pd : 1'bx;
+  assign cell_clk = rail_up ? clk    : 1'bx;
+  assign cell_d   = rail_up ? d      : 6'bx;
 
   // ------------------------------------------------------------------------
   // Isolation

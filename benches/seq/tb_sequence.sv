@@ -206,7 +206,7 @@ module tb_sequence;
                      raw_held, raw_moved - rail_rose, gclk_moved - rail_rose));
   end
 
-  // A rising edge of seq_clk or of the sequencer's gated clock must come
+  // A rising edge of the sequencer's gated clock must come
   // with one of clk, or of pd into power-down, never with the reset's
   // release. The gated clock may also take a level as the rail comes up,
   // because its clock gate powers up in an unknown state under the reset.
@@ -227,11 +227,6 @@ module tb_sequence;
     if (clk_rose != now && pd_rose != now && !(on_rail && rail_rose == now))
       fail($sformatf("clock hold: %s rose with neither clk nor pd", name));
   endtask
-
-  always @(posedge dut.seq_clk)
-    fork
-      check_rise("seq_clk", 1'b0);
-    join_none
 
   always @(posedge dut.seq.gclk)
     fork
