@@ -5,7 +5,9 @@
 The power-down row held on nominal devices only. At ff_hot the power bench
 gave 0.979 uA against the limit of 1 uA, and 30 mismatch samples gave 0.972
 to 1.031 uA, 18 of them over the limit. The sequencer's standard cells drew
-0.81 uA of it (pd_blocks bench, operating point at ff_hot), and their
+0.81 uA of it (pd_blocks bench, operating point at ff_hot; all three
+figures from the design review's runs on the schematic blocks with the
+extracted string), and their
 leakage grows with threshold mismatch.
 
 ## 2 Fix
@@ -13,8 +15,8 @@ leakage grows with threshold mismatch.
 The sequencer now runs on a gated rail, vdd_g, behind the hand-written block
 `ondac_pgate`. Its header (four PMOS of 4 um by 0.25 um) is off while pd is
 1, and an NMOS holds the rail at vss, so the header's leakage flows into
-that NMOS and the cells draw nothing. At pd release a rail sensor sets a latch, and the sequencer's reset (its pd
-input) falls about 1 ns after the rail has reached 90 % of vdd. The latch is
+that NMOS and the cells draw nothing. At pd release a rail sensor sets a
+latch, and the sequencer's reset (its pd input) falls about 1 ns after the rail has reached 90 % of vdd. The latch is
 cleared only by pd, so a dip of the rail under load cannot reset the
 sequencer. The enables are driven again from vdd by AND gates, the code and
 ready are clamped low on their lines, and pull_dn is the OR of the
@@ -23,16 +25,19 @@ sequencer's pull_dn and the reset.
 ## 3 What went wrong on the way
 
 Enables taken straight from the gated rail moved vout by 1.7 mV while ready
-was high (top bench at tt, ready_hold_mv 1.66 mV, ready lead -0.006 ns).
-The rail dips by up to 10 % of vdd for about 0.5 ns on each clock edge, and
+was high (top bench at tt, ready_hold_mv 1.66 mV, ready lead -0.006 ns;
+`signoff sim`, schematic blocks with the extracted string). The rail dips by
+up to 10 % of vdd for about 0.5 ns on each clock edge (pgate bench at
+ff_hot), and
 en_bias and en_buf switch the bias and the follower's tail. Re-driving the
 enables from vdd by the AND gates brought the hold figure back to 0.03 mV
-(top bench at tt).
+(top bench at tt, same kind of run).
 
 An always-on OR of clk and the reset in front of the sequencer (a clock
 hold on vdd) made the top bench stop at ff_hot with 'timestep too small' on
-a clock edge. The generated deck of that run was changed and run again in
-ngspice at ff_hot, with the results below.
+a clock edge. The generated deck of that run (schematic blocks with the
+extracted string) was changed and run again in ngspice at ff_hot, with the
+results below.
 
 | change to the power gate                         | result                      |
 |--------------------------------------------------|-----------------------------|
