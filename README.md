@@ -101,7 +101,8 @@ after a code change ready leads settling by only 10.6 ns (code bench at tt).
 
 The figures below come from `signoff run signoff/ondac.toml` in a CI run of
 this design at commit 0bf5d9b (`.ci/run` on a fresh clone with an empty
-HOME). The transistor figures are from the kit's devices with the string's
+HOME). The final clean-clone run, at 5ac686f, gave the same worst figure
+for every row. The transistor figures are from the kit's devices with the string's
 extracted layout and the schematic netlists of the other blocks, with
 estimated wire loads, so the sign-off labels them "schematic". Every bench
 drives d, pd and clk through 2.1 kOhm from ramps of a kit buffer's edge
@@ -174,10 +175,11 @@ on the follower of b557092), short of the published sizing's 34.8 dB,
 because M2's drain is its own gate in the follower
 (doc/notes/follower-gain.md).
 
-CI took 22 min 29 s on 8 cores, with 138 CPU minutes (8,213 s user and
-65 s system, `.ci/run` under `/usr/bin/time` on a fresh clone at 0bf5d9b).
-The top bench took 283 to 315 s a corner in that run, with 17,300 to 17,700
-time points and 52,000 to 54,000 iterations. That is over its budget of
+In the final clean-clone run, at 5ac686f, CI took 22 min 14 s on 8 cores,
+with 138 CPU minutes (8,191 s user and 65 s system, `.ci/run` under
+`/usr/bin/time` with an empty HOME). The top bench took 298 to 308 s a
+corner in that run (283 to 315 s at 0bf5d9b), with 17,300 to 17,700 time
+points and 52,000 to 54,000 iterations. That is over its budget of
 4 minutes (240 s): the power gate's own devices and the time-step marks that
 keep the run going at every corner cost about 30 % more iterations
 (doc/notes/top-run-time.md, section 9), so the budget stays listed in
