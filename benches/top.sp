@@ -76,16 +76,29 @@ rd5    d5_s  d5   {rpin}
 
 * Time-step marks
 * These sources drive nothing. Their corners put time-step breakpoints
-* 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
-* and the pd source has one 0.1 ns before each reset release, and every
-* 0.2 ns from 1.7 to 3.1 ns after the first, which the delay's own run
-* crosses before it knows the delay. Without them
-* the run stopped with 'timestep too small' on a clock edge or at the
-* release at three of five corners (doc/notes/top-run-time.md).
-vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
+* 0.1 to 1.6 ns after each rising clock edge while the sequencer counts,
+* where its cells switch: eleven edges from each reset release and ten
+* from each code change, up to a period after ready. The pd source has one
+* 0.1 ns before each reset release, and every 0.2 ns from 1.7 to 3.1 ns
+* after the first, which the delay's own run crosses before it knows the
+* delay. Every stop seen came up to 1.2 ns after a rising edge or at a
+* release; without the marks the run stopped at three of five corners
+* (doc/notes/top-run-time.md, sections 9 and 10).
+* ts is the first rising edge marked and nedge the number of edges marked.
+.subckt marks ts=0 nedge=2
+vmark1 mark1 0 pulse(0 1 {ts+0.1n} 0.1n 0.15n 0.1n {tclk} {nedge})
 rmark1 mark1 0 1k
-vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})
+vmark2 mark2 0 pulse(0 1 {ts+0.6n} 0.3n 0.4n 0.3n {tclk} {nedge})
 rmark2 mark2 0 1k
+.ends marks
+xmw1 marks ts={2*tclk}    nedge=11
+xmw2 marks ts={29*tclk}   nedge=11
+xmw3 marks ts={45*tclk}   nedge=11
+xmw4 marks ts={60*tclk}   nedge=11
+xmc1 marks ts={ceil(tc1/tclk)*tclk} nedge=10
+xmc2 marks ts={ceil(tc2/tclk)*tclk} nedge=10
+xmc3 marks ts={ceil(tc3/tclk)*tclk} nedge=10
+xmc4 marks ts={ceil(tc4/tclk)*tclk} nedge=10
 
 * --------------------------------------------------------------------------
 * Macro and its loads

@@ -444,3 +444,43 @@ now stops at 0.9 V, before the release, and the pd source marks the first
 release on the same grid as the other benches. The five corners then ran
 through again (`signoff sim` at 0bf5d9b's decks, five at a time, 268 to
 270 ns wake-up).
+
+## 10 Marks on rising edges while the sequencer counts
+
+The decks of section 9 spent about 130 time points on every clock period,
+in power-down and after ready as much as while the sequencer counted (top
+bench at tt, `signoff sim` at 5ac686f's decks, 17,707 points, 53,083
+iterations, 289.1 s alone on this machine). Without marks a period after
+ready took about 66 points and one in power-down about 52. Every stop seen
+in the runs below came 0 to 1.2 ns after a rising clock edge (the
+sequencer counts and its clock gate opens on that edge) or within 0.5 ns
+of a reset release; none came after a falling edge.
+
+Each version was run at all five corners (`signoff sim`, schematic blocks
+with the extracted string, 5 to 10 runs at a time on this machine). Runs
+that were ended once another corner of the same version had stopped give
+no figures. T is the clock period.
+
+| version | marks | result | time points | iterations |
+|---|---|---|---:|---:|
+| A | both sets after every edge, from the edge before each release or code change until a period after ready | 4 of 5; ss_cold stopped at 2.250 us, a rising edge (72 T) after ready | 14,918 to 15,259 | 46,910 to 48,907 |
+| B | first set after every edge in those windows, second set on the first 6 edges of a wake-up and the first of a code change | 5 of 5 | 12,727 to 13,004 | 42,431 to 44,075 |
+| C | both sets on the first 6 or 7 edges of a wake-up and 3 of a code change only | 3 of 5; ss_cold stopped at 1.219 us (39 T, wake-up 2 at ready), ff_hot at 3.625 us (116 T, counting after a code change) | 10,665 to 11,017 | 37,956 to 38,837 |
+| C, header of 8 units | as C, header twice as wide | ff_hot stopped at 1.063 us (34 T, counting) | | |
+| C, 0.8 pF rail capacitor | as C, decoupling four times larger | ss_cold stopped at 64.6 ns, while the gated rail rose at the first release | | |
+| B, maximum step 2 ns | as B | tt stopped at 1.281 us (41 T, after ready), ss_cold at 2.314 us (1.2 ns after 74 T) | | |
+| G | both sets after every rising edge, none after falling edges | 5 of 5 | 13,414 to 14,058 | 43,858 to 45,870 |
+| G, maximum step 2 ns | as G | ff_hot stopped at 1.410 us, 0.4 ns after the third release | | |
+| G4 | first set after every rising edge, second set on the first 3 rising edges of a wake-up | fs_cold stopped at 2.720 us (1.0 ns after 87 T, counting after a code change) | | |
+| H | both sets after the rising edges while the sequencer counts: 11 edges from each release, 10 from each code change | 5 of 5 | 12,208 to 12,732 | 41,104 to 43,065 |
+
+The wider header and the larger rail capacitor were tried on the marks of
+C only to see whether a stiffer gated rail removes the stops. They did not,
+and the design keeps its header and capacitor. The top bench now carries
+the marks of H. Its figures moved by at most 0.03 ns and 0.05 mV against
+the decks of section 9 (tt: wake-up 269.30 against 269.28 ns, ready lead
+66.20 against 66.18 ns, error 4.8787 mV in both). H has 20 % fewer
+iterations than section 9 (41,104 to 43,065 against 51,766 to 54,115),
+which at the 5.6 to 5.8 ms an iteration of the CI run at 5ac686f is 230 to
+250 s a corner. H was not run on mismatch samples. The CI run's times are
+in the README and in `signoff/pending`.
