@@ -47,7 +47,9 @@ xboff  off   off_s vdrv 0 sg13g2_buf_1
 * --------------------------------------------------------------------------
 * Analog core and load
 * --------------------------------------------------------------------------
-xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 on on on off vout vout vdd 0 ondac_core
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 0 0 0 0 0 trim_on on on on off vout vout vdd 0 ondac_core
 cload  vout 0 {cload}
 
 * Tight tolerances: a step is 3.125 mV, and the default reltol leaves 0.8 mV.

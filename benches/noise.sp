@@ -30,7 +30,9 @@ xbon   on    on_s  vdrv 0 sg13g2_buf_1
 * --------------------------------------------------------------------------
 * Analog core and load
 * --------------------------------------------------------------------------
-xcore  vref_hi vref_lo ibias dlo dlo dlo dlo dlo d5 on on on dlo vout vout vdd 0 ondac_core
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xcore  vref_hi vref_lo ibias dlo dlo dlo dlo dlo d5 0 0 0 0 0 trim_on on on on dlo vout vout vdd 0 ondac_core
 cload  vout 0 {cload}
 
 * KLU stays off here, since it breaks .noise.

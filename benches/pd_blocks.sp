@@ -63,7 +63,9 @@ xtree  vref_lo
 + t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
 + c0 c1 c2 c3 c4 c5 vsel vdd_tree 0 ondac_tree
-xota   vsel vout vout vbn en_buf pull_dn vdd_ota 0 ondac_ota
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xota   vsel vout vout vbn en_buf pull_dn 0 0 0 0 0 trim_on vdd_ota 0 ondac_ota
 xbias  ibias vbn vout en_bias en_buf pull_dn vdd_bias 0 ondac_bias
 cload  vout 0 {cload}
 

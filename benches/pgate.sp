@@ -56,7 +56,9 @@ rmark2 mark2 0 1k
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
-xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd 0 ondac
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 0 0 0 0 0 trim_on pd clk vout ready vdd 0 ondac
 cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 

@@ -45,7 +45,9 @@ xboff  off   off_s vdrv 0 sg13g2_buf_1
 * The source sits between vout and the M2 gate, so the gate still loads
 * vout. The gate is the high-impedance side, so v(vout) / v(vfb) is the
 * loop gain.
-xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 on on on off vout vfb vdd 0 ondac_core
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 0 0 0 0 0 trim_on on on on off vout vfb vdd 0 ondac_core
 cload  vout 0 {cload}
 vinj   vfb vout dc 0 ac 1
 

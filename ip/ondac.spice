@@ -4,6 +4,7 @@
 
 .include ondac_string.spice
 .include ondac_tree.spice
+.include ondac_trim.spice
 .include ondac_ota.spice
 .include ondac_bias.spice
 .include ondac_pgate.spice
@@ -13,7 +14,7 @@
 * Analog core: string, tree, follower and bias, enables as pins
 * --------------------------------------------------------------------------
 .subckt ondac_core vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5
-+ en_bias en_str en_buf pull_dn vout vfb vdd vss
++ trim0 trim1 trim2 trim3 trim4 trim5 en_bias en_str en_buf pull_dn vout vfb vdd vss
 
 * S_top gate drive
 xinv_str   en_str_b en_str vdd vss  sg13g2_inv_1
@@ -34,7 +35,8 @@ xtree vref_lo
 + d0 d1 d2 d3 d4 d5 vsel vdd vss ondac_tree
 
 * Follower: vfb is tied to vout outside, or broken open for loop gain
-xota  vsel vfb vout vbn en_buf pull_dn vdd vss ondac_ota
+xota  vsel vfb vout vbn en_buf pull_dn trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
++ ondac_ota
 
 xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 .ends ondac_core
@@ -42,7 +44,8 @@ xbias ibias vbn vout en_bias en_buf pull_dn vdd vss ondac_bias
 * --------------------------------------------------------------------------
 * Macro: analog core and sequencer
 * --------------------------------------------------------------------------
-.subckt ondac vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 pd clk vout ready vdd vss
+.subckt ondac vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5
++ trim0 trim1 trim2 trim3 trim4 trim5 pd clk vout ready vdd vss
 
 * The sequencer runs on the gated rail vdd_g. The power gate holds it in
 * reset until the rail is up, and its outputs at their power-down levels.
@@ -60,5 +63,6 @@ xseq  clk seq_pd d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4 code5
 + en_bias_seq en_str_seq en_buf_seq pull_dn_seq ready vdd_g vss ondac_seq
 
 xcore vref_hi vref_lo ibias code0 code1 code2 code3 code4 code5
-+ en_bias en_str en_buf pull_dn vout vout vdd vss ondac_core
++ trim0 trim1 trim2 trim3 trim4 trim5 en_bias en_str en_buf pull_dn vout vout vdd vss
++ ondac_core
 .ends ondac

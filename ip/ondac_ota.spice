@@ -2,7 +2,8 @@
 * ondac_ota.spice    5T follower amplifier, NMOS input pair
 * ==========================================================================
 
-.subckt ondac_ota inp inn out vbn en_buf pull_dn vdd vss
+.subckt ondac_ota inp inn out vbn en_buf pull_dn
++ trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 * Input pair
 * M2's drain is its own gate in the follower, so VDS2 = VGS2 (0.37 to 0.46 V),
@@ -100,6 +101,10 @@ xidp  pull_dn_d pull_dn_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.05
 xidn1 pull_dn_d pull_dn_b st1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xidn2 st1       pull_dn_b st2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xidn3 st2       pull_dn_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* Offset trim
+xtrim mir node vbn trim0 trim1 trim2 trim3 trim4 trim5 en_buf en_buf_b vdd vss
++ ondac_trim
 
 * Wire loads
 * estimate

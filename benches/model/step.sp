@@ -43,7 +43,9 @@ ren3   pull_dn_s pull_dn {rpin}
 * Four LSB below the top code during the wake-up, then a step to it that
 * stays small against the slew, so the follower answers with its poles.
 vin    vin 0 pwl(0 {v_low} {t_step} {v_low} {t_step + 50p} {v_top})
-xota   vin vout vout vbn en_buf pull_dn vdd 0 ondac_ota
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xota   vin vout vout vbn en_buf pull_dn 0 0 0 0 0 trim_on vdd 0 ondac_ota
 xbias  ibias vbn vout en_bias en_buf pull_dn vdd 0 ondac_bias
 cload  vout 0 {cload}
 

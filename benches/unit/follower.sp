@@ -47,7 +47,9 @@ lbrk out inn 1T
 cbrk inn inj 1
 vinj inj 0 dc 0 ac 1
 
-xota  inp inn out vbn en_buf pull_dn vdd 0 ondac_ota
+* Trim pins at code 32, no trim
+vtrim  trim_on 0 {vdd}
+xota  inp inn out vbn en_buf pull_dn 0 0 0 0 0 trim_on vdd 0 ondac_ota
 xbias ibias vbn out en_bias en_buf pull_dn vdd 0 ondac_bias
 cl out 0 {cload}
 
