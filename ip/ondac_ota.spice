@@ -103,8 +103,9 @@ xidn2 st1       pull_dn_b st2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.05
 xidn3 st2       pull_dn_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Offset trim
-xtrim mir node vbn trim0 trim1 trim2 trim3 trim4 trim5 en_buf en_buf_b vdd vss
-+ ondac_trim
+* Unit currents into or out of mir shift the balance of the pair. At code 32
+* the trim carries no current.
+xtrim mir vbn trim0 trim1 trim2 trim3 trim4 trim5 en_buf en_buf_b vdd vss ondac_trim
 
 * Wire loads
 * estimate
