@@ -292,7 +292,5 @@ shown below. The rest of the macro is not drawn.
 =============
 
 An offset trim of the buffer is not built. The own row on the follower's
-slew (at least 20 V/us) is missed at every corner after three attempts. The
-top bench's run time of at most 4 minutes a corner, a budget of the
-project's plan and not a row, is missed since the bench carries time-step
-marks. All three stay listed in ``signoff/pending``.
+slew (at least 20 V/us) is missed at every corner after three attempts.
+Both stay listed in ``signoff/pending``.

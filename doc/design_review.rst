@@ -189,10 +189,12 @@ first cut (schematic netlists, string not yet drawn).
        timeline cut by 28 % in all. With 50 ps pin ramps the whole-macro
        decks run at reltol 1e-3 and the default trtol, with a quarter of the
        time points, and the pins are driven without kit buffers
-       (doc/notes/top-run-time.md). In four CI runs of the same decks the
-       top bench took 186 to 259 s a corner, within 240 s in two runs and
-       over it in the other two, so the budget stays open.
-     - run times in the README, from the CI run.
+       (doc/notes/top-run-time.md). With the power gate the time-step marks
+       follow the rising clock edges while the sequencer counts, and the
+       top bench's transient took 206 to 224 s a corner in the CI run at
+       89f7466 (219 to 235 s with the delay's own run and the operating
+       points).
+     - run times in the README, from the CI run at 89f7466.
    * - R17
      - The follower's A0 of 24 to 28 dB gives a gain error of -6.2 % at
        ff_hot.
@@ -364,10 +366,10 @@ that review.
      - The inl sweep steps the codes in Gray order (about 7,000 iterations a
        run in place of 17,500). CI took 22 min 29 s and 138 CPU minutes on
        8 cores at 0bf5d9b, with the power gate, the pin drivers and the
-       time-step marks. The top bench's budget of 4 minutes a corner is
-       missed (283 to 315 s in that run) and stays open.
+       time-step marks, and 20 min 30 s and 124 CPU minutes at 89f7466,
+       where the top bench took 206 to 224 s a corner.
      - CI wall time and CPU minutes in the README, from the CI run at
-       0bf5d9b.
+       89f7466.
    * - R26
      - A transmission-gate output switch puts an NMOS across the full
        supply at VGS = 0 in power-down.

@@ -175,17 +175,17 @@ on the follower of b557092), short of the published sizing's 34.8 dB,
 because M2's drain is its own gate in the follower
 (doc/notes/follower-gain.md).
 
-In the final clean-clone run, at 5ac686f, CI took 22 min 14 s on 8 cores,
-with 138 CPU minutes (8,191 s user and 65 s system, `.ci/run` under
-`/usr/bin/time` with an empty HOME). The top bench took 298 to 308 s a
-corner in that run (283 to 315 s at 0bf5d9b), with 17,300 to 17,700 time
-points and 52,000 to 54,000 iterations. That is over its budget of
-4 minutes (240 s): the power gate's own devices and the time-step marks that
-keep the run going at every corner cost about 30 % more iterations
-(doc/notes/top-run-time.md, section 9), so the budget stays listed in
-`signoff/pending`. Three items stay open there: the slew row, the top
-bench's run time and the offset trim of the buffer, which the specification
-places after the datasheet.
+In the final clean-clone run, at 89f7466, CI took 20 min 30 s on 8 cores,
+with 124 CPU minutes (7,371 s user and 62 s system, `.ci/run` under
+`/usr/bin/time` with an empty HOME). The top bench's transient took 206 to
+224 s a corner in that run (ngspice `rusage`, 12,200 to 12,700 time points
+and 41,100 to 43,100 iterations), and the whole run of its deck, with the
+delay's own run and both operating points, 219 to 235 s, within the budget
+of 4 minutes. Its time-step marks now follow only the rising clock edges
+while the sequencer counts (doc/notes/top-run-time.md, section 10). Two
+items stay open in `signoff/pending`: the slew row, with its three attempts
+recorded in the configuration, and the offset trim of the buffer, which the
+specification places after the datasheet.
 
 ## 4 Use
 

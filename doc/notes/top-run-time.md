@@ -484,3 +484,10 @@ iterations than section 9 (41,104 to 43,065 against 51,766 to 54,115),
 which at the 5.6 to 5.8 ms an iteration of the CI run at 5ac686f is 230 to
 250 s a corner. H was not run on mismatch samples. The CI run's times are
 in the README and in `signoff/pending`.
+
+In the CI run at 89f7466 (fresh clone, 20 min 30 s in all) the top bench's
+transient took 206.4 s at tt (12,515 points, 41,681 iterations), 208.5 s at
+ss_cold (12,330, 41,846), 209.8 s at ss_hot (12,208, 41,270), 224.1 s at
+fs_cold (12,732, 43,065) and 216.4 s at ff_hot (12,453, 41,104), the same
+points and iterations as the runs of H above. The deck's whole run, from
+its first operating point to the end of the measures, took 219 to 235 s.
