@@ -9,9 +9,14 @@
 // pull-down lets go, the slew and the pole come from the follower's step deck.
 // The output switch passes ground, so the follower drives vout from the
 // release and the step deck's fit of the hold (-0.74 ns) is taken as none.
+// The trim step is the slope of the line through the trim deck's 64 levels.
+// The follower's steps above trim code 32 are about 1.56 times those below
+// it (model bench at tt, schematic follower), so the model's output is up
+// to 6.4 mV low at either end of the trim range.
 module ondac_model #(
   parameter real GAIN_ERR      = -0.0479,
   parameter real OFFSET_V      = 4.712e-3,
+  parameter real TRIM_STEP_V   = 0.906e-3,
   parameter real SLEW_V_PER_NS = 0.0137,
   parameter real TAU_NS        = 12.0,
   parameter real DELAY_NS      = 0.0,
@@ -21,6 +26,7 @@ module ondac_model #(
   input  real        vref_lo,
   input  real        ibias,
   input  logic [5:0] d,
+  input  logic [5:0] trim,
   input  logic       pd,
   input  logic       clk,
   output real        vout,
@@ -91,16 +97,17 @@ module ondac_model #(
   // Transfer
   // ------------------------------------------------------------------------
 
-  // An unknown code or pull-down gives NaN on vout, which fails every
+  // An unknown code, trim or pull-down gives NaN on vout, which fails every
   // comparison a testbench makes with it. Only the pull-down clears it.
   function automatic real unknown();
     return $bitstoreal(64'h7ff8_0000_0000_0000);
   endfunction
 
-  function automatic real level(input logic [5:0] value);
-    if ($isunknown(value))
+  function automatic real level(input logic [5:0] value, input logic [5:0] trim_code);
+    if ($isunknown(value) || $isunknown(trim_code))
       return unknown();
-    return vref_lo + value * (vref_hi - vref_lo) / 64.0 * (1.0 + GAIN_ERR) + OFFSET_V;
+    return vref_lo + value * (vref_hi - vref_lo) / 64.0 * (1.0 + GAIN_ERR)
+         + OFFSET_V + (trim_code - 32.0) * TRIM_STEP_V;
   endfunction
 
   // ------------------------------------------------------------------------
@@ -125,18 +132,18 @@ module ondac_model #(
   real rate;
   real next;
 
-  always @(code, vref_hi, vref_lo)
-    target = level(code);
+  always @(code, trim, vref_hi, vref_lo)
+    target = level(code, trim);
 
   initial begin
     vout   = (pull_dn === 1'b1) ? 0.0 : unknown();
-    target = level(code);
+    target = level(code, trim);
     forever begin
       if (pull_dn !== 1'b0 || vout == target || vout != vout || target != target) begin
         if (pull_dn === 1'b0 && target != target)
           vout = target;
-        @(pull_dn, code, vref_hi, vref_lo);
-        target = level(code);
+        @(pull_dn, code, trim, vref_hi, vref_lo);
+        target = level(code, trim);
       end else begin
         #(STEP_NS);
         if (held)

@@ -23,7 +23,7 @@ CELL_MODELS = [KIT / "verilog" / "sg13g2_stdcell.v", KIT / "verilog" / "sg13g2_u
 
 T = 31.25
 LSB = 0.2 / 64
-PARAMETERS = ("GAIN_ERR", "OFFSET_V", "SLEW_V_PER_NS", "TAU_NS", "DELAY_NS", "STEP_NS")
+PARAMETERS = ("GAIN_ERR", "OFFSET_V", "TRIM_STEP_V", "SLEW_V_PER_NS", "TAU_NS", "DELAY_NS", "STEP_NS")
 
 # The pins start unknown and pd leaves x at 0.05 ns. PARAMETERS and BODY are
 # filled in by each case; BODY prints "name = value" lines.
@@ -37,10 +37,11 @@ module tb_case;
   logic       clk     = 1'b0;
   logic       pd      = 1'bx;
   logic [5:0] d       = 6'd0;
+  logic [5:0] trim    = 6'd32;
   logic       ready;
 
   ondac_model #(PARAMETERS) dut (
-    .vref_hi (vref_hi), .vref_lo (vref_lo), .ibias (ibias), .d (d),
+    .vref_hi (vref_hi), .vref_lo (vref_lo), .ibias (ibias), .d (d), .trim (trim),
     .pd (pd), .clk (clk), .vout (vout), .ready (ready));
 
   always #(31.25 / 2) clk = ~clk;
@@ -119,6 +120,26 @@ def test_final_value(tmp_path, code):
     expected = 0.7 + code * LSB * (1 + gain) + offset
     assert values["vout_v"] == pytest.approx(expected, abs=2e-6), output
     assert values["ready"] == 1, output
+
+
+@pytest.mark.parametrize("trim", [0, 45, 63])
+def test_trim_moves_output(tmp_path, trim):
+    """The same code with and without trim, the trim set in power-down."""
+    step = 0.7e-3
+    body = f"""
+    wake(40);
+    #1000.0;
+    $display("untrimmed_v = %0.9f", vout);
+    pd = 1'b1;
+    #(2 * 31.25);
+    trim = 6'd{trim};
+    wake(40);
+    #1000.0;
+    $display("trimmed_v = %0.9f", vout);
+"""
+    values, output = case(tmp_path, body, TRIM_STEP_V=step)
+    moved = values["trimmed_v"] - values["untrimmed_v"]
+    assert moved == pytest.approx((trim - 32) * step, abs=2e-6), output
 
 
 def test_power_down_holds_zero(tmp_path):

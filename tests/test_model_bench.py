@@ -86,3 +86,37 @@ def test_line_with_a_code_missing_fails(tmp_path):
     write(tmp_path / "inl.dat", ["code", "level"], [code, VREF_LO + code * LSB])
     with pytest.raises(bench.MeasureError):
         bench.gain_and_offset(tmp_path, VREF_LO, VREF_HI)
+
+
+# --------------------------------------------------------------------------
+# Trim step of the follower
+# --------------------------------------------------------------------------
+def gray(index):
+    return index ^ (index >> 1)
+
+
+@pytest.mark.parametrize("step, offset", [(0.6e-3, 4e-3), (-0.4e-3, -2e-3)])
+def test_trim_line_gives_step(tmp_path, step, offset):
+    """Codes in the deck's Gray order."""
+    code = np.array([gray(index) for index in range(64)])
+    level = VREF_LO + 32 * LSB + offset + (code - 32) * step
+    write(tmp_path / "trim.dat", ["trim", "level"], [code, level])
+    assert bench.trim_step(tmp_path) == pytest.approx(step, rel=1e-3)
+
+
+def test_trim_with_a_code_missing_fails(tmp_path):
+    code = np.delete(np.arange(64), 32)
+    write(tmp_path / "trim.dat", ["trim", "level"], [code, VREF_LO + code * 0.6e-3])
+    with pytest.raises(bench.MeasureError):
+        bench.trim_step(tmp_path)
+
+
+def test_trim_missing_file_fails(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.trim_step(tmp_path)
+
+
+def test_trim_garbled_file_fails(tmp_path):
+    (tmp_path / "trim.dat").write_text("trim level\n0 0.78\n1 nan\n2 0.7812\n")
+    with pytest.raises(bench.MeasureError):
+        bench.trim_step(tmp_path)

@@ -84,6 +84,17 @@ def gain_and_offset(folder, vref_lo, vref_hi):
     return slope / lsb - 1, intercept - vref_lo
 
 
+def trim_step(folder):
+    """Least-squares slope of the follower's output over the 64 trim codes."""
+    table = read_table(folder / "trim.dat", ["trim", "level"])
+    code, level = table["trim"], table["level"]
+    order = np.argsort(code)
+    if not np.array_equal(code[order], np.arange(CODES)):
+        raise MeasureError(f"trim.dat: trim codes are not exactly 0 to {CODES - 1}")
+    slope, _ = np.polyfit(code[order], level[order], 1)
+    return slope
+
+
 def step_parameters(folder, vdd):
     """Slew (20 to 80 %) and delay (to the 50 % point, less the slew's share)
     from the follower's wake-up, pole from its small step (10 to 90 %)."""
@@ -153,15 +164,17 @@ def main():
 
     block_deck(ROOT / "benches" / "inl.sp", folder, "inl.sp")
     block_deck(ROOT / "benches" / "model" / "step.sp", folder, "step.sp")
+    block_deck(ROOT / "benches" / "model" / "trim.sp", folder, "trim.sp")
     block_deck(ROOT / "benches" / "wake.sp", folder, "wake.sp")
-    for deck in ("inl.sp", "step.sp", "wake.sp"):
+    for deck in ("inl.sp", "step.sp", "trim.sp", "wake.sp"):
         ngspice(folder, deck)
 
     gain_error, offset = gain_and_offset(folder, vref_lo, vref_hi)
     slew, tau, delay = step_parameters(folder, vdd)
+    step = trim_step(folder)
     parameters = {"GAIN_ERR": gain_error,
                   "OFFSET_V": offset, "SLEW_V_PER_NS": slew * 1e-9, "TAU_NS": tau * 1e9,
-                  "DELAY_NS": delay * 1e9}
+                  "DELAY_NS": delay * 1e9, "TRIM_STEP_V": step}
     transistors = transistor_settling(folder, vdd, vref_lo, vref_hi)
     model = model_settling(folder, parameters)
 
@@ -170,6 +183,8 @@ def main():
     print(f"slew_v_per_us = {slew * 1e-6:.4f}")
     print(f"tau_ns = {tau * 1e9:.4f}")
     print(f"delay_ns = {delay * 1e9:.4f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"trim_step_lsb = {step / ((vref_hi - vref_lo) / CODES):.4f}")
     print(f"settle_ns = {transistors:.3f}")
     print(f"model_settle_ns = {model:.3f}")
     print(f"wakeup_err_pct = {abs(model / transistors - 1) * 100:.3f}")

@@ -17,7 +17,7 @@ SEQUENCER = ROOT / "rtl" / "ondac_seq.sv"
 BENCH = ROOT / "benches" / "model" / "tb_steps.sv"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CODES = 64
-PARAMETERS = ("GAIN_ERR", "OFFSET_V", "SLEW_V_PER_NS", "TAU_NS", "DELAY_NS", "STEP_NS")
+PARAMETERS = ("GAIN_ERR", "OFFSET_V", "TRIM_STEP_V", "SLEW_V_PER_NS", "TAU_NS", "DELAY_NS", "STEP_NS")
 LINE = re.compile(r"^step (\d+) (\d+) (-?[\d.]+) (-?[\d.]+)$")
 
 
@@ -96,7 +96,7 @@ def read_steps(output, order):
     return steps
 
 
-UNITS = {"GAIN_ERR": "", "OFFSET_V": "V", "SLEW_V_PER_NS": "V/ns", "TAU_NS": "ns", "DELAY_NS": "ns", "STEP_NS": "ns"}
+UNITS = {"GAIN_ERR": "", "OFFSET_V": "V", "TRIM_STEP_V": "V", "SLEW_V_PER_NS": "V/ns", "TAU_NS": "ns", "DELAY_NS": "ns", "STEP_NS": "ns"}
 
 
 def grid(rows):
@@ -134,7 +134,8 @@ def record(steps, values, phase, command, limit):
         f"Every one of the {len(steps)} steps between two different codes is run through the",
         "real-number model in Icarus, with the sequencer's RTL. Each step starts with the",
         f"model awake, settled and ready, and d changes {phase:g} ns after a rising edge of the",
-        "32 MHz clock. The references are 0.7 V and 0.9 V. The model parameters are given below.",
+        "32 MHz clock. The references are 0.7 V and 0.9 V, and the trim code is 32.",
+        "The model parameters are given below.",
         "",
     ]
     lines += grid([("parameter", "value", "unit")] + [(name, f"{value:g}", UNITS[name]) for name, value in values.items()])

@@ -8,6 +8,7 @@ module tb_steps;
 
   parameter real   GAIN_ERR      = -0.0479;
   parameter real   OFFSET_V      = 4.712e-3;
+  parameter real   TRIM_STEP_V   = 0.906e-3;
   parameter real   SLEW_V_PER_NS = 0.0137;
   parameter real   TAU_NS        = 12.0;
   parameter real   DELAY_NS      = 0.0;
@@ -29,6 +30,7 @@ module tb_steps;
   logic       clk     = 1'b0;
   logic       pd      = 1'bx;
   logic [5:0] d;
+  logic [5:0] trim    = 6'd32;
   logic       ready;
 
   logic [5:0] codes [STEPS + 1];
@@ -36,6 +38,7 @@ module tb_steps;
   ondac_model #(
     .GAIN_ERR      (GAIN_ERR),
     .OFFSET_V      (OFFSET_V),
+    .TRIM_STEP_V   (TRIM_STEP_V),
     .SLEW_V_PER_NS (SLEW_V_PER_NS),
     .TAU_NS        (TAU_NS),
     .DELAY_NS      (DELAY_NS),
@@ -45,6 +48,7 @@ module tb_steps;
     .vref_lo (vref_lo),
     .ibias   (ibias),
     .d       (d),
+    .trim    (trim),
     .pd      (pd),
     .clk     (clk),
     .vout    (vout),

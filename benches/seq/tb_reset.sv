@@ -22,6 +22,7 @@ module tb_reset;
   logic       running;
   logic       pd;
   logic [5:0] d;
+  logic [5:0] trim    = 6'd32;
   logic       ready;
 
   string clock_mode;
@@ -36,6 +37,7 @@ module tb_reset;
     .vref_lo (vref_lo),
     .ibias   (ibias),
     .d       (d),
+    .trim    (trim),
     .pd      (pd),
     .clk     (clk),
     .vout    (vout),

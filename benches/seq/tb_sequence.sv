@@ -41,6 +41,7 @@ module tb_sequence;
   logic       running = 1'b1;
   logic       pd      = 1'bx;
   logic [5:0] d       = 6'bx;
+  logic [5:0] trim    = 6'd32;
   logic       ready;
 
   int checks   = 0;
@@ -58,6 +59,7 @@ module tb_sequence;
     .vref_lo (vref_lo),
     .ibias   (ibias),
     .d       (d),
+    .trim    (trim),
     .pd      (pd),
     .clk     (clk),
     .vout    (vout),
