@@ -238,17 +238,25 @@ pins, vout being a real. It instantiates the sequencer's RTL, so ready comes
 from the real logic. After the pull-down lets go and a delay, vout moves
 toward its target at the slew rate and then settles with one pole:
 
-    v_target = vref_lo + code x LSB x (1 + gain error) + offset
+    v_target = vref_lo + code x LSB x (1 + gain error) + offset + (trim - 32) x trim step
 
 It is 0 V in power-down. The model bench takes every parameter at each
 corner from block runs on the transistors: the gain error and offset from a
-line fit of the core's DC transfer over the 64 codes, the slew (20 to 80 %)
-and the pole from a 4 LSB step of the follower, and the delay from a
-wake-up of the follower and bias. It then compares the model's settling time
+line fit of the core's DC transfer over the 64 codes at trim code 32, the
+trim step from a line fit of the follower's output over the 64 trim codes
+with its input at the code-32 level, the slew (20 to 80 %) and the pole from
+a 4 LSB step of the follower, and the delay from a wake-up of the follower
+and bias. It then compares the model's settling time
 after a wake-up at code 63 with that of the whole circuit on the transistors.
 The table gives the parameters from the same run as section 4.
 
 .. include:: tables/model.rst
+
+The trim step is 0.906 mV (0.290 LSB) at tt and 1.119 mV (0.358 LSB) at
+ss_hot, from ``signoff sim`` of the model bench at those corners (schematic
+follower and bias). The steps above trim code 32 are 1.56 times those below
+it at tt and 1.55 times at ss_hot, so the model's output is up to 6.4 mV low
+at tt and 7.7 mV low at ss_hot at the ends of the trim range.
 
 The settling of every one of the 4,032 code-to-code steps through the model
 is recorded in ONDAC model code steps, with the tt parameters.
