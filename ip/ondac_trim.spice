@@ -20,13 +20,17 @@
 * the rails at en_buf on this current, so the fingers are small (0.5 um2 P,
 * 1 um2 N): with 2 um2 fingers a die trimmed to code 63 settled 300 to
 * 460 ns after the pull-down's release, after ready.
-xref   pbias vbn      vss   vss sg13_lv_nmos w=1u    l=8u            ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xref   refd  vbn      vss   vss sg13_lv_nmos w=1.05u l=8u            ad=0.357p as=0.357p pd=2.78u   ps=2.78u
 xpdio  pbias pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
-xpout  vcas  pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
+xpout  poutd pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 xcref  vcas  vcas     nbias vss sg13_lv_nmos w=8u    l=0.5u   ng=4   ad=1.52p  as=2.12p  pd=9.52u   ps=14.12u
 xndio  nbias nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 
-* Power-down clamps
+* Power-down switches and clamps
+* In power-down xref and xpout sit across the supply at zero gate drive
+* and leaked 9 nA at ff_hot. A thick-oxide switch in each drain stops it.
+xrsw   pbias en_buf   refd  vss sg13_hv_nmos w=1u    l=0.45u         ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xpsw   vcas  en_buf_b poutd vdd sg13_hv_pmos w=2u    l=0.45u         ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
 xclp   pbias en_buf   vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u         ad=0.102p as=0.102p pd=1.28u   ps=1.28u
 xcln   nbias en_buf_b vss   vss sg13_lv_nmos w=0.3u  l=0.13u         ad=0.102p as=0.102p pd=1.28u   ps=1.28u
 
