@@ -10,9 +10,6 @@
 // The output switch passes ground, so the follower drives vout from the
 // release and the step deck's fit of the hold (-0.74 ns) is taken as none.
 // The trim step is the slope of the line through the trim deck's 64 levels.
-// The follower's steps above trim code 32 are about 1.56 times those below
-// it (model bench at tt, schematic follower), so the model's output is up
-// to 6.4 mV low at either end of the trim range.
 module ondac_model #(
   parameter real GAIN_ERR      = -0.0479,
   parameter real OFFSET_V      = 4.712e-3,
