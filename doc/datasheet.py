@@ -27,6 +27,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "fs_cold", "ff_hot"]
 MODEL_FIGURES = [("gain_err_pct", "gain error", "%"), ("offset_mv", "offset", "mV"),
                  ("slew_v_per_us", "slew", "V/us"), ("tau_ns", "pole time constant", "ns"),
                  ("delay_ns", "delay after the pull-down", "ns"),
+                 ("trim_step_mv", "trim step", "mV"),
                  ("settle_ns", "settling, transistors", "ns"),
                  ("model_settle_ns", "settling, model", "ns"), ("wakeup_err_pct", "model error", "%")]
 SOURCES = {
@@ -37,6 +38,8 @@ SOURCES = {
     "power": "schematic blocks, extracted string",
     "pdown": "schematic blocks, extracted string",
     "pgate": "schematic blocks, extracted string",
+    "trim": "schematic blocks, extracted string",
+    "trim_sweep": "schematic blocks, extracted string",
     "noise": "schematic blocks, extracted string, .noise",
     "model": "model against schematic blocks, extracted string",
     "seq": "logic, RTL and gate netlist in Icarus",
@@ -45,7 +48,7 @@ SOURCES = {
 POWERDOWN = [("seq_na", "sequencer on its rail, held at vss"),
              ("gate_na", "power gate: header into the rail discharge, always-on gates"),
              ("pin_na", "pd, clk and d pins"), ("string_na", "string, S_top and its inverter"),
-             ("tree_na", "tree"), ("ota_na", "follower"), ("bias_na", "bias block and ibias pin"),
+             ("tree_na", "tree"), ("ota_na", "follower and its trim"), ("bias_na", "bias block and ibias pin"),
              ("ref_na", "reference pins"), ("total_na", "total")]
 STYLE = dict(dpi=110, bbox_inches="tight")
 
