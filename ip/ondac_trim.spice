@@ -48,8 +48,10 @@ xcln   nbias en_buf_b vss   vss sg13_lv_nmos w=0.3u  l=0.13u         ad=0.102p a
 * fingers, so the weights hold across the kit's width effects.
 xucas  mir   vcas     ucom  vss sg13_lv_nmos w=8u    l=0.5u   ng=4   ad=1.52p  as=2.12p  pd=9.52u   ps=14.12u
 
-* Sign and bit switches
-xusg   ucom  trim5    upc   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
+* Enable, sign and bit switches
+* The enable stops the cascode's leakage in power-down (0.4 nA at ff_hot).
+xuen   ucom  en_buf   uen   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
+xusg   uen   trim5    upc   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
 
 xuw0   upc   trim0    un0   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
 xuw1   upc   trim1    un1   vss sg13_hv_nmos w=1u    l=0.45u  ng=2   ad=0.19p  as=0.34p  pd=1.76u   ps=3.36u
