@@ -23,7 +23,7 @@
 xref   refd  vbn      vss   vss sg13_lv_nmos w=1.05u l=8u            ad=0.357p as=0.357p pd=2.78u   ps=2.78u
 xpdio  pbias pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 xpout  poutd pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
-xcref  vcas  vcas     nbias vss sg13_lv_nmos w=8u    l=0.5u   ng=4   ad=1.52p  as=2.12p  pd=9.52u   ps=14.12u
+xcref  vcas  vcas     nbias vss sg13_lv_nmos w=4u    l=0.5u   ng=2   ad=0.76p  as=1.36p  pd=4.76u   ps=9.36u
 xndio  nbias nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 
 * Power-down switches and clamps
@@ -46,7 +46,7 @@ xcln   nbias en_buf_b vss   vss sg13_lv_nmos w=0.3u  l=0.13u         ad=0.102p a
 * the rails instead, their floating nodes fed charge into mir at every
 * wake-up and held vout off by 1 mV for 150 ns. Every bit is made of equal
 * fingers, so the weights hold across the kit's width effects.
-xucas  mir   vcas     ucom  vss sg13_lv_nmos w=8u    l=0.5u   ng=4   ad=1.52p  as=2.12p  pd=9.52u   ps=14.12u
+xucas  mir   vcas     ucom  vss sg13_lv_nmos w=4u    l=0.5u   ng=2   ad=0.76p  as=1.36p  pd=4.76u   ps=9.36u
 
 * Enable, sign and bit switches
 * The enable stops the cascode's leakage in power-down (0.4 nA at ff_hot).
@@ -70,7 +70,7 @@ xun4   un4   nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  a
 * Down units: sources into mir
 * --------------------------------------------------------------------------
 * Sign and bit switches
-xdsg   mir   trim5    dnc   vdd sg13_hv_pmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
+xdsg   mir   trim5    dnc   vdd sg13_hv_pmos w=1u    l=0.45u  ng=2   ad=0.19p  as=0.34p  pd=1.76u   ps=3.36u
 
 xdw0   dnc   trim0    dn0   vdd sg13_hv_pmos w=0.5u  l=0.45u         ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
 xdw1   dnc   trim1    dn1   vdd sg13_hv_pmos w=1u    l=0.45u  ng=2   ad=0.19p  as=0.34p  pd=1.76u   ps=3.36u
