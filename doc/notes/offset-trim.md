@@ -1,0 +1,67 @@
+# Offset trim of the follower
+
+The trim draws unit currents of about 32 nA from the follower's mirror node
+`mir` (trim5 high, vout up) or feeds them into it (trim5 low, vout down).
+Each unit shifts the pair's balance by u / gm1. No logic decodes the pins:
+the up units are NMOS sinks reached through NMOS switches on trim5 and on
+their own bit, and the down units are PMOS sources reached through PMOS
+switches that conduct when those pins are low, with one more down unit on
+trim5 alone for the offset-binary count. At code 32 no unit conducts.
+
+The runs below are ngspice decks of the follower and bias block with the
+trim (schematic), at an input of 0.8 V, the code-32 level, made beside the
+design in a scratch folder and not committed. The figures of the committed
+design are the trim benches' (datasheet, offset trim section).
+
+## 1 Up and down steps differed by 1.5 times
+
+The first cut mirrored the reference into NMOS unit fingers of 1 / 2 um
+with the diode at about 0.2 V of drain voltage and the units at mir, about
+0.8 V. In weak inversion that difference alone raised the up units' current
+by 53 % at tt (52 against 34 nA a unit), so the up steps were 0.36 LSB
+against 0.23 LSB down at tt and 0.57 LSB up at ff_hot, over the 0.4 LSB
+goal. Longer units (4 and 6 um) still left 1.25 to 1.5 times.
+
+Fix: a cascode between mir and the up units, biased from a diode stacked on
+the reference diode, holds the units' drains at the diode's level. Both
+halves then step within 10 % of each other at every corner.
+
+## 2 Leakage of open lv switches at ff_hot
+
+With the switches between the units and the rails, every open switch sat at
+zero gate drive beside a conducting unit. At ff_hot the lv switches passed
+26 nA into mir at code 32 (0.9 mV at the pair) and the step at the sign
+change reached 0.67 LSB. Longer lv switches (1 um) leaked more, as the kit's
+lv devices do beyond 0.18 um.
+
+Fix: thick-oxide switches (sg13_hv, 0.45 um). They leak under 1 nA there,
+and the offset at code 32 stays within 0.01 mV of the follower without the
+trim at every corner.
+
+## 3 Charge from floating switch nodes at every wake-up
+
+Switched at the rails, the nodes between the units and their switches float
+at code 32 and start from the rails at en_buf. At every wake-up they fed
+their charge into mir through the weak units and held vout about 1 mV off
+for 150 ns (settling to 0.5 mV at 267 ns against 118 ns without the trim,
+tt, vin at the top code).
+
+Fix: the switches sit between the units and mir. An open switch then has
+zero or reverse gate drive and its floating node is held by its unit, away
+from mir. The wake-up settles as without the trim.
+
+## 4 Slow start of a trimmed die
+
+The reference's gates start from the rails when en_buf rises and move on
+its 0.5 uA. With unit fingers of 2 um2 a die trimmed to code 63 settled to
+1.6 mV 400 to 460 ns after the pull-down's release (tt and ss_cold), after
+ready. Unit fingers of 0.5 um2 (PMOS) and 1 um2 (NMOS) bring that to 150
+to 190 ns; a die at code 0 settles as an untrimmed one.
+
+## 5 Power-down leakage of the reference
+
+The reference NMOS and the PMOS mirror into the NMOS diode sat across the
+supply at zero gate drive in power-down and drew 9 nA at ff_hot, and the
+cascode 0.4 nA. Thick-oxide switches on en_buf in their paths stop both.
+The trim then adds about 0.3 nA to the macro's power-down current at ff_hot
+(power bench, 0.2159 against 0.2156 uA).
