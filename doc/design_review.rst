@@ -462,3 +462,37 @@ always-on signal, for forward bias. Every case held but the three below.
      - The comment gives the measured figure, and the datasheet's
        power-down table has a line for the pins.
      - pd_blocks bench; ``powerdown_every_die`` on 30 samples.
+
+6 Offset trim
+=============
+
+R23 and R24 came from the review of the plan's section on the offset trim,
+by reading. The trim was then reviewed by a reviewer who read only the
+specification, the plan and the changed files (``ip/ondac_trim.spice``,
+``ip/ondac_ota.spice``, ``ip/ondac.spice`` and ``ip/ondac_bias.spice``),
+and ran its own ngspice decks of the follower, the bias block and the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - No offset trim meets a 1 LSB drift goal. The follower's own offset
+       moves 41 uV/K and 37 mV/V, so a die trimmed at 27 C and 1.2 V reads
+       about 1.7 LSB off at ff_hot by hand.
+     - serious
+     - The drift of a die trimmed at 27 C and 1.2 V is a stretch row at
+       2 LSB, with the follower's systematic drift named as its cause.
+     - trim bench on 30 samples at every corner (``trim_drift``).
+   * - R24
+     - Five trim bits cannot give both the range and the step, because the
+       step follows 1 / gm1 and varies 1.6 times from hot to cold.
+     - serious
+     - trim[5:0], offset binary with 32 as no trim.
+     - trim_sweep bench at every corner (``trim_step``); trim bench on 30
+       samples at every corner (``trim_residual``, ``trim_spare``).

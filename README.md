@@ -24,6 +24,14 @@ the string when its reset lets go, the buffer at the first clock edge,
 releases the pull-down at the second, and raises ready five edges later.
 The tree takes the sequencer's code register, not the d pins.
 
+The follower's offset is trimmed by the static pins trim[5:0], offset binary
+with 32 as no trim. The block `ondac_trim` draws unit currents of about
+32 nA from the mirror's diode node (trim5 high, vout up) or feeds them into
+it (trim5 low, vout down), through thick-oxide switches driven by the pins
+themselves, so no logic decodes them and at code 32 no trim current flows.
+Its reference takes 1 uA from the tail bias when awake and nothing in
+power-down.
+
 The sequencer runs on a gated rail behind the hand-written power gate
 `ondac_pgate`. In power-down its PMOS header is off and an NMOS holds the
 rail at ground, so the sequencer's cells draw only the header's leakage.
