@@ -61,7 +61,8 @@ vdd, vss           supply     1.14 V to 1.26 V
 vref_lo, vref_hi   input      0.7 V and 0.9 V reference taps, each through 1 kOhm
 ibias              input      20 uA into the pin, switched off in power-down
 d[5:0]             input      code, asynchronous to clk
-trim[5:0]          input      offset trim, offset binary, 32 = no trim, static
+trim[5:0]          input      offset trim, offset binary, 32 = no trim, static, at rail levels
+                              before pd falls, changed only in power-down
 pd                 input      1 = power-down, asynchronous, held at 1 while vdd ramps
 clk                input      32 MHz, may stop at either level; reaches one gate in power-down
 vout               output     vref_lo + code x LSB into 50 fF, 0 V in power-down

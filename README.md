@@ -83,7 +83,7 @@ The macro has the pins below. Digital pins are 1.2 V CMOS on vdd.
 | vref_lo, vref_hi | input | 0.7 V and 0.9 V reference taps, each through 1 kOhm |
 | ibias | input | 20 uA into the pin; the pin's switch opens in power-down |
 | d[5:0] | input | code, asynchronous to clk (timing below) |
-| trim[5:0] | input | follower offset trim, offset binary, 32 = no trim; static, changed only in power-down |
+| trim[5:0] | input | follower offset trim, offset binary, 32 = no trim; static at rail levels before pd falls, changed only in power-down (a change while awake moves vout and leaves ready high) |
 | pd | input | 1 = power-down, asynchronous; held at 1 while vdd ramps; pulses of at least one clock period |
 | clk | input | 32 MHz; it may stop at either level; in power-down it reaches one gate of the unpowered sequencer only |
 | vout | output | 0.7 V + code x 3.125 mV into 50 fF; 0 V in power-down |
