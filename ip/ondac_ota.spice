@@ -105,7 +105,8 @@ xidn3 st2       pull_dn_b vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.05
 * Offset trim
 * Unit currents into or out of mir shift the balance of the pair. At code 32
 * the trim carries no current.
-xtrim mir vbn trim0 trim1 trim2 trim3 trim4 trim5 en_buf en_buf_b vdd vss ondac_trim
+xtrim mir vbn trim0 trim1 trim2 trim3 trim4 trim5 en_buf en_buf_b pull_dn_b vdd vss
++ ondac_trim
 
 * Wire loads
 * estimate

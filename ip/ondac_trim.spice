@@ -3,7 +3,7 @@
 * ==========================================================================
 
 .subckt ondac_trim mir vbn trim0 trim1 trim2 trim3 trim4 trim5
-+ en_buf en_buf_b vdd vss
++ en_buf en_buf_b pull_dn_b vdd vss
 
 * The code is offset binary. With trim5 high, trim[4:0] unit sinks draw from
 * the mirror's diode node and raise vout by u / gm1 each. With trim5 low,
@@ -19,12 +19,22 @@
 * vbn in power-down and draws about 1 uA when awake. Its gates start from
 * the rails at en_buf on this current, so the fingers are small (0.5 um2 P,
 * 1 um2 N): with 2 um2 fingers a die trimmed to code 63 settled 300 to
-* 460 ns after the pull-down's release, after ready.
+* 460 ns after the pull-down's release, after ready (see Start below).
 xref   refd  vbn      vss   vss sg13_lv_nmos w=1.05u l=8u            ad=0.357p as=0.357p pd=2.78u   ps=2.78u
 xpdio  pbias pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 xpout  poutd pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 xcref  vcas  vcas     nbias vss sg13_lv_nmos w=4u    l=0.5u   ng=2   ad=0.76p  as=1.36p  pd=4.76u   ps=9.36u
 xndio  nbias nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
+
+* Start
+* The reference's gates start from the rails at en_buf and move on its
+* 0.5 uA, which left a die trimmed to code 63 unsettled when ready rose at
+* ss_cold. From en_buf until the pull-down lets go, one clock period, pbias
+* is tied to mir, which sits near its level, and nbias then follows within
+* the period. Tying nbias to vbn as well loaded the tail's gate and slowed
+* the untrimmed wake-up by 6 to 9 ns.
+xsp1   pbias en_buf_b  spm   vdd sg13_hv_pmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
+xsp2   spm   pull_dn_b mir   vdd sg13_hv_pmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
 
 * Power-down switches and clamps
 * In power-down xref and xpout sit across the supply at zero gate drive
