@@ -55,8 +55,18 @@ from mir. The wake-up settles as without the trim.
 The reference's gates start from the rails when en_buf rises and move on
 its 0.5 uA. With unit fingers of 2 um2 a die trimmed to code 63 settled to
 1.6 mV 400 to 460 ns after the pull-down's release (tt and ss_cold), after
-ready. Unit fingers of 0.5 um2 (PMOS) and 1 um2 (NMOS) bring that to 150
-to 190 ns; a die at code 0 settles as an untrimmed one.
+ready. Unit fingers of 0.5 um2 (PMOS) and 1 um2 (NMOS) brought that to 150
+to 190 ns. In the whole macro (wake bench with all trim pins high) ready
+still rose 4.4 ns before vout had settled at ss_cold, 15.8 ns after at
+ss_hot and 38.2 ns after at tt; a die at code 0 settled 45 to 70 ns before
+ready.
+
+Fix: from en_buf until the pull-down lets go, one clock period, two
+thick-oxide switches tie pbias to mir, which sits near its level, and
+nbias follows within the period. A die at code 63 then settles to 1.6 mV
+107 to 141 ns after the release (tt, ss_cold, ss_hot) against 105 to 131 ns
+at code 32. Tying nbias to vbn as well loaded the tail's gate and slowed the
+untrimmed wake-up by 6 to 9 ns, so it was left out.
 
 ## 5 Power-down leakage of the reference
 
