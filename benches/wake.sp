@@ -65,9 +65,17 @@ rmark2 mark2 0 1k
 * --------------------------------------------------------------------------
 * Macro and its loads
 * --------------------------------------------------------------------------
-* Trim pins at code 32, no trim
-vtrim  trim_on 0 {vdd}
-xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 0 0 0 0 0 trim_on pd clk vout ready vdd 0 ondac
+* Trim pins, static, at code 32 unless a row sets trim
+.param trim = 32
+.func trimbit(k) {floor(trim / 2**k) - 2*floor(trim / 2**(k+1))}
+vtrim0 trim0 0 {vdd * trimbit(0)}
+vtrim1 trim1 0 {vdd * trimbit(1)}
+vtrim2 trim2 0 {vdd * trimbit(2)}
+vtrim3 trim3 0 {vdd * trimbit(3)}
+vtrim4 trim4 0 {vdd * trimbit(4)}
+vtrim5 trim5 0 {vdd * trimbit(5)}
+xdut   vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 trim0 trim1 trim2 trim3 trim4 trim5 pd clk
++      vout ready vdd 0 ondac
 cload  vout 0 {cload}
 xbrdy  ready_out ready vdrv 0 sg13g2_buf_1
 

@@ -496,3 +496,61 @@ and ran its own ngspice decks of the follower, the bias block and the trim.
      - trim[5:0], offset binary with 32 as no trim.
      - trim_sweep bench at every corner (``trim_step``); trim bench on 30
        samples at every corner (``trim_residual``, ``trim_spare``).
+   * - T1
+     - A die trimmed far from code 32 settles late. With unit fingers of
+       2 um2, settling to 1.6 mV took 309 to 472 ns from en_bias at codes 0
+       and 63, against 180 to 188 ns untrimmed, because the reference's gates
+       start from the rails at en_buf and move on 0.43 uA.
+     - serious
+     - Unit fingers of 0.5 um2 (PMOS) and 1 um2 (NMOS), and pbias tied to
+       mir from en_buf until the pull-down lets go (note on the offset
+       trim, section 4).
+     - wake bench at trim codes 0 and 63 at every corner
+       (``trimmed_ready_not_early``).
+   * - T2
+     - The steps are not monotonic under mismatch: 3 of 30 dice step back
+       from 47 to 48 at ss_cold and at fs_cold, and 6 to 16 of 30 dice have
+       a step outside 0.1 to 0.4 LSB somewhere, with 2 um2 fingers.
+     - moderate
+     - Not changed. Unary top bits need decoding logic on the pins, and
+       larger units slow the start of T1. The step rows judge the nominal
+       devices, as the plan sets them, and the search's result is judged on
+       every sample.
+     - trim bench on 30 samples at every corner (``trim_residual``,
+       ``trim_spare``).
+   * - T3
+     - The trim drew current in power-down at ff_hot: 10 nA at code 32 and
+       77 to 85 nA at code 63, through the reference and the up units.
+     - moderate
+     - Thick-oxide switches on en_buf in the reference's drains and in the
+       up units' path. The follower and bias then draw the same in
+       power-down at codes 0, 32 and 63 at ff_hot within 0.03 nA (note on
+       the offset trim, section 5).
+     - power bench (``idd_powerdown``), pdown bench on 30 samples
+       (``powerdown_every_die``) and pd_blocks bench, all at code 32.
+   * - T4
+     - Floating nodes between open switches made the operating point fall
+       back to a transient start at ss_cold (trim codes 31 to 58), and one
+       loop-gain run settled on a false state.
+     - moderate
+     - The switches now sit between the units and mir, so in active mode
+       every node is held by its unit. In power-down the nodes between the
+       enables and the open switches still float: the operating point of
+       the follower and bias at ss_cold at code 63 needs a transient start,
+       while codes 0 and 32 converge. This stays open.
+     - stab bench at every corner; trim_sweep bench over every code at
+       every corner.
+   * - T5
+     - Trim pins left floating move vout over the whole range and draw as
+       code 63 in power-down.
+     - minor
+     - The pin tables state that the pins sit at rail levels before pd
+       falls.
+     - pin tables of the README and the datasheet.
+   * - T6
+     - A trim change while awake moves vout by up to 14 mV for 80 to
+       120 ns and leaves ready high.
+     - minor
+     - The pin tables state that the pins change only in power-down and
+       that a change while awake leaves ready high.
+     - pin tables of the README and the datasheet.
