@@ -142,6 +142,23 @@ def results_table(rows, found):
     return grid(["row", "limit"] + CORNERS + ["source"], body)
 
 
+def trim_table(found):
+    """Per corner: the trim steps on the nominal devices, and the search on
+    every mismatch sample."""
+    body = []
+    for corner in CORNERS:
+        def numbers(row):
+            entries = found.get((row, corner))
+            if not entries:
+                raise DatasheetError(f"row {row} has no figure at {corner}")
+            return [value for value, _, _ in entries]
+        steps = numbers("trim_step")
+        body.append([corner, f"{min(steps):.3f} to {max(steps):.3f}",
+                     f"{max(numbers('trim_residual')):.3f}", f"{min(numbers('trim_spare')):.0f}",
+                     f"{max(numbers('trim_drift')):.3f}"])
+    return grid(["corner", "step (LSB)", "residual (LSB)", "spare codes", "drift (LSB)"], body)
+
+
 def model_table(run):
     body = []
     per_corner = {corner: printed(run / "model" / corner / "command.log") for corner in CORNERS}
@@ -255,10 +272,12 @@ def main(argv=None):
         "rows.rst": results_table(rows_of("ondac.toml"), values(run)),
         "model.rst": model_table(run),
         "powerdown.rst": powerdown_table(ROOT / args.blocks),
+        "trim.rst": trim_table(values(run)),
     }
     runs = {"rows.rst": "``signoff run signoff/ondac.toml``",
             "model.rst": "``signoff run signoff/ondac.toml`` (model bench)",
-            "powerdown.rst": "``signoff sim signoff/ondac.toml pd_blocks``"}
+            "powerdown.rst": "``signoff sim signoff/ondac.toml pd_blocks``",
+            "trim.rst": "``signoff run signoff/ondac.toml`` (trim_sweep and trim benches)"}
     for name, table in written.items():
         source = f"Run: {runs[name]} at commit {args.commit}.\n\n"
         (tables / name).write_text(banner + source + table + "\n")

@@ -47,7 +47,7 @@ reset until its rail is up. The block diagram is shown below.
 The transfer function is vout = vref_lo + code x (vref_hi - vref_lo) / 64 at
 the string's taps, that is 0.7 V to 0.896875 V in steps of 3.125 mV with the
 nominal references. The follower adds the gain error and offset of
-section 8.
+section 9, and its offset can be trimmed (section 8).
 
 2 Pins and timing
 =================
@@ -232,7 +232,49 @@ The whole-circuit error at ff_hot fell from 17.0 mV (top bench, CI run at
 commit 21e80ea) to 10.5 mV (section 4), both on the schematic blocks with
 the extracted string.
 
-8 Model
+8 Offset trim
+=============
+
+The follower's offset is trimmed by the static pins trim[5:0]. The code is
+offset binary: code 32 leaves the follower as it is, codes 33 to 63 raise
+vout by 1 to 31 steps and codes 31 down to 0 lower it by 1 to 32 steps. A
+step is a unit current of about 32 nA drawn from the follower's mirror node
+(trim5 high) or fed into it (trim5 low), which shifts the pair's balance by
+u / gm1. Thick-oxide switches driven by the pins themselves select the
+units, so no logic decodes the pins, and at code 32 no unit conducts. The
+units' reference takes about 1 uA from the tail bias when awake and is off
+in power-down. The pins must sit at rail levels before pd falls and change
+only in power-down.
+
+The step follows 1 / gm1, so it is smallest cold and largest hot. The table
+gives, for each corner, the smallest and largest of the 63 steps and the
+range at either end on the nominal devices (trim_sweep bench), and the trim
+search on 30 mismatch samples (trim bench): the largest residual at code 32
+after the trim, the fewest codes left at either end of the range, and the
+largest offset at code 32 of a die trimmed at 27 C and 1.2 V and read at
+the corner. All are from the run of section 4 (schematic blocks, extracted
+string).
+
+.. include:: tables/trim.rst
+
+A test program trims each die at code 32 with a binary search on the trim
+code: it reads vout against 0.8 V at six codes, then at the neighbour of
+the last one on the other side of 0.8 V, and keeps the nearer of the two.
+Each read follows a power-down cycle, since the pins change only in
+power-down. The trim bench runs the same search on operating points of the
+analog core.
+
+A die trimmed once at 27 C and 1.2 V keeps the drift of the follower's own
+offset, about 41 uV/K and 37 mV/V, which no trim at one temperature removes.
+That drift is held as a stretch row at 2 LSB.
+
+At code 32 the trim changes the locked figures as the table below gives,
+against the same benches without the trim (CI run at 89f7466). Its
+reference adds about 1 uA to the active current.
+
+@TRIMCOST@
+
+9 Model
 =======
 
 ``rtl/ondac_model.sv`` is a real-number model of the macro with the same
@@ -263,8 +305,8 @@ at tt and 7.7 mV low at ss_hot at the ends of the trim range.
 The settling of every one of the 4,032 code-to-code steps through the model
 is recorded in ONDAC model code steps, with the tt parameters.
 
-9 Typical curves
-================
+10 Typical curves
+=================
 
 The wake-up at code 63 at every corner is shown below, from the model
 bench's whole-circuit run (schematic blocks, extracted string) and the model with
@@ -288,7 +330,7 @@ phase margin is 180 degrees less its magnitude at the crossover.
 
 .. image:: figures/loop.png
 
-10 Layout
+11 Layout
 =========
 
 The string is drawn by ``layout/ondac_string.py`` on the kit's rhigh and
@@ -298,9 +340,11 @@ shown below. The rest of the macro is not drawn.
 
 .. image:: ondac_string_layout.png
 
-11 Open items
+12 Open items
 =============
 
-An offset trim of the buffer is not built. The own row on the follower's
-slew (at least 20 V/us) is missed at every corner after three attempts.
-Both stay listed in ``signoff/pending``.
+The own row on the follower's slew (at least 20 V/us) is missed at every
+corner after three attempts, and stays listed in ``signoff/pending``. In
+power-down at trim code 63 the operating point of the follower and bias at
+ss_cold needs a transient start, because nodes between the trim's open
+switches float (review finding T4).
