@@ -23,7 +23,7 @@
 xref   refd  vbn      vss   vss sg13_lv_nmos w=1.05u l=8u            ad=0.357p as=0.357p pd=2.78u   ps=2.78u
 xpdio  pbias pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 xpout  poutd pbias    vdd   vdd sg13_lv_pmos w=8u    l=1u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
-xcref  vcas  vcas     nbias vss sg13_lv_nmos w=4u    l=0.5u   ng=2   ad=0.76p  as=1.36p  pd=4.76u   ps=9.36u
+xcref  vcas  vcas     nbias vss sg13_lv_nmos w=4u    l=0.5u   ng=16  ad=0.76p as=0.835p pd=10.08u ps=11.18u
 xndio  nbias nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
 
 * Start
@@ -48,33 +48,38 @@ xcln   nbias en_buf_b vss   vss sg13_lv_nmos w=0.3u  l=0.13u         ad=0.102p a
 * Up units: sinks from mir
 * --------------------------------------------------------------------------
 * In weak inversion the NMOS units gain about 30 % from the diode's 0.2 V
-* of drain voltage to mir's 0.8 V. The cascode, biased from the diode stack
-* of the reference, holds their drains near the diode's, so both halves keep
-* the same step at every corner. The switches sit between the units and
-* mir, at zero or reverse gate drive when open, and thick-oxide, because
-* open lv switches leaked 26 nA at ff_hot (0.9 mV at the pair). Switched at
-* the rails instead, their floating nodes fed charge into mir at every
-* wake-up and held vout off by 1 mV for 150 ns. Every bit is made of equal
-* fingers, so the weights hold across the kit's width effects.
-xucas  mir   vcas     ucom  vss sg13_lv_nmos w=4u    l=0.5u   ng=2   ad=0.76p  as=1.36p  pd=4.76u   ps=9.36u
+* of drain voltage to mir's 0.8 V. A cascode on each unit, biased from the
+* diode stack of the reference, holds the unit's drain near the diode's, so
+* both halves keep the same step at every corner. Each bit's switch sits
+* between mir and its cascode, at zero or reverse gate drive when open, and
+* the sign switch below the units, so at code 32 every node of the up side
+* is held by a conducting device. The switches are thick-oxide, because
+* open lv switches leaked 26 nA at ff_hot (0.9 mV at the pair). Every bit is
+* made of equal fingers, so the weights hold across the kit's width effects.
 
-* Enable, sign and bit switches
-* The enable stops the cascode's leakage in power-down (0.4 nA at ff_hot).
-xuen   ucom  en_buf   uen   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
-xusg   uen   trim5    upc   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
+* Bit switches
+xuw0   mir   trim0    ua0   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xuw1   mir   trim1    ua1   vss sg13_hv_nmos w=1u    l=0.45u  ng=2   ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xuw2   mir   trim2    ua2   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p as=0.53p pd=3.52u ps=5.12u
+xuw3   mir   trim3    ua3   vss sg13_hv_nmos w=4u    l=0.45u  ng=8   ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xuw4   mir   trim4    ua4   vss sg13_hv_nmos w=8u    l=0.45u  ng=16  ad=1.52p as=1.67p pd=14.08u ps=15.68u
 
-xuw0   upc   trim0    un0   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xuw1   upc   trim1    un1   vss sg13_hv_nmos w=1u    l=0.45u  ng=2   ad=0.19p  as=0.34p  pd=1.76u   ps=3.36u
-xuw2   upc   trim2    un2   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
-xuw3   upc   trim3    un3   vss sg13_hv_nmos w=4u    l=0.45u  ng=8   ad=0.76p  as=0.91p  pd=7.04u   ps=8.64u
-xuw4   upc   trim4    un4   vss sg13_hv_nmos w=8u    l=0.45u  ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
+* Cascodes
+xuc0   ua0   vcas     ub0   vss sg13_lv_nmos w=0.25u l=0.5u          ad=0.085p as=0.085p pd=1.18u ps=1.18u
+xuc1   ua1   vcas     ub1   vss sg13_lv_nmos w=0.5u  l=0.5u   ng=2   ad=0.095p as=0.17p pd=1.26u ps=2.36u
+xuc2   ua2   vcas     ub2   vss sg13_lv_nmos w=1u    l=0.5u   ng=4   ad=0.19p as=0.265p pd=2.52u ps=3.62u
+xuc3   ua3   vcas     ub3   vss sg13_lv_nmos w=2u    l=0.5u   ng=8   ad=0.38p as=0.455p pd=5.04u ps=6.14u
+xuc4   ua4   vcas     ub4   vss sg13_lv_nmos w=4u    l=0.5u   ng=16  ad=0.76p as=0.835p pd=10.08u ps=11.18u
 
 * Units
-xun0   un0   nbias    vss   vss sg13_lv_nmos w=0.5u  l=2u            ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xun1   un1   nbias    vss   vss sg13_lv_nmos w=1u    l=2u     ng=2   ad=0.19p  as=0.34p  pd=1.76u   ps=3.36u
-xun2   un2   nbias    vss   vss sg13_lv_nmos w=2u    l=2u     ng=4   ad=0.38p  as=0.53p  pd=3.52u   ps=5.12u
-xun3   un3   nbias    vss   vss sg13_lv_nmos w=4u    l=2u     ng=8   ad=0.76p  as=0.91p  pd=7.04u   ps=8.64u
-xun4   un4   nbias    vss   vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p  as=1.67p  pd=14.08u  ps=15.68u
+xun0   ub0   nbias    usrc  vss sg13_lv_nmos w=0.5u  l=2u            ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xun1   ub1   nbias    usrc  vss sg13_lv_nmos w=1u    l=2u     ng=2   ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xun2   ub2   nbias    usrc  vss sg13_lv_nmos w=2u    l=2u     ng=4   ad=0.38p as=0.53p pd=3.52u ps=5.12u
+xun3   ub3   nbias    usrc  vss sg13_lv_nmos w=4u    l=2u     ng=8   ad=0.76p as=0.91p pd=7.04u ps=8.64u
+xun4   ub4   nbias    usrc  vss sg13_lv_nmos w=8u    l=2u     ng=16  ad=1.52p as=1.67p pd=14.08u ps=15.68u
+
+* Sign switch
+xusg   usrc  trim5    vss   vss sg13_hv_nmos w=4u    l=0.45u  ng=8   ad=0.76p as=0.91p pd=7.04u ps=8.64u
 
 * --------------------------------------------------------------------------
 * Down units: sources into mir
@@ -104,5 +109,5 @@ c_pbias pbias vss 3f
 * estimate
 c_nbias nbias vss 3f
 * estimate
-c_ucom  ucom  vss 2f
+c_usrc  usrc  vss 2f
 .ends ondac_trim
