@@ -22,9 +22,12 @@ by 53 % at tt (52 against 34 nA a unit), so the up steps were 0.36 LSB
 against 0.23 LSB down at tt and 0.57 LSB up at ff_hot, over the 0.4 LSB
 goal. Longer units (4 and 6 um) still left 1.25 to 1.5 times.
 
-Fix: a cascode between mir and the up units, biased from a diode stacked on
-the reference diode, holds the units' drains at the diode's level. Both
-halves then step within 10 % of each other at every corner.
+Fix: a cascode on each up unit, biased from a diode stacked on the
+reference diode, holds the units' drains at the diode's level. Both halves
+then step within 10 % of each other at every corner. One cascode shared by
+all up units moved its source with the current it carried, and the up
+steps spread from 0.24 to 0.34 LSB at ff_hot; one a bit, at the same
+current density, keeps them within 0.28 to 0.30 LSB.
 
 ## 2 Leakage of open lv switches at ff_hot
 
@@ -75,3 +78,17 @@ supply at zero gate drive in power-down and drew 9 nA at ff_hot, and the
 cascode 0.4 nA. Thick-oxide switches on en_buf in their paths stop both.
 The trim then adds about 0.3 nA to the macro's power-down current at ff_hot
 (power bench, 0.2159 against 0.2156 uA).
+
+## 6 The inl sweep at a fifth of its speed
+
+With the trim in place the inl bench's first CI run took 131 s at tt and
+up to 10 minutes a sample at ss_cold, against about 25 s before, because 32
+of the 64 code changes fell back to gmin stepping (7 without the trim). The
+same deck run again in ngspice with parts of the trim taken out (tt,
+nominal devices) still needed gmin stepping at 24 to 32 changes with only
+the up side or only the down side, and at 12 with the switches alone.
+Resistors of 1 GOhm on the floating nodes of either side, or of the
+reference, did not help. The deck now goes to gmin stepping at once
+(noopiter) in finer steps (gminfactor 2) with rshunt of 1e13 Ohm. That
+sweep took 25 s at tt with the trim and 9.5 s without it, and moved no
+level by more than 0.4 uV against the default options.
