@@ -51,18 +51,20 @@ xcln   nbias en_buf_b vss   vss sg13_lv_nmos w=0.3u  l=0.13u         ad=0.102p a
 * of drain voltage to mir's 0.8 V. A cascode on each unit, biased from the
 * diode stack of the reference, holds the unit's drain near the diode's, so
 * both halves keep the same step at every corner. Each bit's switch sits
-* between mir and its cascode, at zero or reverse gate drive when open, and
-* the sign switch below the units, so at code 32 every node of the up side
-* is held by a conducting device. The switches are thick-oxide, because
-* open lv switches leaked 26 nA at ff_hot (0.9 mV at the pair). Every bit is
-* made of equal fingers, so the weights hold across the kit's width effects.
+* between mir and its cascode, at zero or reverse gate drive when open. It
+* is small, because the cascode below it sets the current, and wider for the
+* two top bits, which the narrowest starved at ss_cold. The sign switch sits
+* below the units, so at code 32 every node of the up side is held by a
+* conducting device. The switches are thick-oxide, because open lv switches
+* leaked 26 nA at ff_hot (0.9 mV at the pair). Every bit is made of equal
+* fingers, so the weights hold across the kit's width effects.
 
 * Bit switches
 xuw0   mir   trim0    ua0   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xuw1   mir   trim1    ua1   vss sg13_hv_nmos w=1u    l=0.45u  ng=2   ad=0.19p as=0.34p pd=1.76u ps=3.36u
-xuw2   mir   trim2    ua2   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p as=0.53p pd=3.52u ps=5.12u
-xuw3   mir   trim3    ua3   vss sg13_hv_nmos w=4u    l=0.45u  ng=8   ad=0.76p as=0.91p pd=7.04u ps=8.64u
-xuw4   mir   trim4    ua4   vss sg13_hv_nmos w=8u    l=0.45u  ng=16  ad=1.52p as=1.67p pd=14.08u ps=15.68u
+xuw1   mir   trim1    ua1   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xuw2   mir   trim2    ua2   vss sg13_hv_nmos w=0.5u  l=0.45u         ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xuw3   mir   trim3    ua3   vss sg13_hv_nmos w=1u    l=0.45u  ng=2   ad=0.19p as=0.34p pd=1.76u ps=3.36u
+xuw4   mir   trim4    ua4   vss sg13_hv_nmos w=2u    l=0.45u  ng=4   ad=0.38p as=0.53p pd=3.52u ps=5.12u
 
 * Cascodes
 xuc0   ua0   vcas     ub0   vss sg13_lv_nmos w=0.25u l=0.5u          ad=0.085p as=0.085p pd=1.18u ps=1.18u
