@@ -30,6 +30,7 @@ vib    ibias_m ibias 0
 * --------------------------------------------------------------------------
 vclk   clk_s 0 pulse(0 {vdd} 0 {tpin_clk} {tpin_clk} {tclk/2 - tpin_clk} {tclk})
 vpd    pd_s  0 pwl(0 {vdd} {tw} {vdd} {tw+tpin} 0
++                  {tw+0.3n} 0 {tw+0.5n} 0 {tw+0.7n} 0 {tw+0.9n} 0 {tw+1.1n} 0 {tw+1.3n} 0 {tw+1.5n} 0
 +                  {tw+1.7n} 0 {tw+1.9n} 0 {tw+2.1n} 0 {tw+2.3n} 0 {tw+2.5n} 0 {tw+2.7n} 0 {tw+2.9n} 0 {tw+3.1n} 0)
 vdhi   dhi_s 0 {vdd}
 
@@ -45,9 +46,10 @@ rd5    dhi_s d5   {rpin}
 * Time-step marks
 * These sources drive nothing. Their corners put time-step breakpoints
 * 0.1 to 1.3 ns after every clock edge, where the sequencer's cells switch,
-* and the pd source has some every 0.2 ns from 1.7 to 3.1 ns after its
-* release, where the power gate lets the sequencer's reset go
-* (doc/notes/top-run-time.md).
+* and the pd source has some every 0.2 ns from 0.3 to 3.1 ns after its
+* release, where the rail rises and the power gate lets the sequencer's
+* reset go (doc/notes/top-run-time.md). Marks from 1.7 ns only let the run
+* stop at ss_hot with the planted fault that releases the reset with pd.
 vmark1 mark1 0 pulse(0 1 0.1n 0.1n 0.15n 0.1n {tclk/2})
 rmark1 mark1 0 1k
 vmark2 mark2 0 pulse(0 1 0.6n 0.3n 0.4n 0.3n {tclk/2})

@@ -39,6 +39,7 @@ SOURCES = {
     "pdown": "schematic blocks, extracted string",
     "pgate": "schematic blocks, extracted string",
     "trim": "schematic blocks, extracted string",
+    "wake": "schematic blocks, extracted string",
     "trim_sweep": "schematic blocks, extracted string",
     "noise": "schematic blocks, extracted string, .noise",
     "model": "model against schematic blocks, extracted string",

@@ -269,10 +269,26 @@ offset, about 41 uV/K and 37 mV/V, which no trim at one temperature removes.
 That drift is held as a stretch row at 2 LSB.
 
 At code 32 the trim changes the locked figures as the table below gives,
-against the same benches without the trim (CI run at 89f7466). Its
-reference adds about 1 uA to the active current.
+from the CI runs before the trim (89f7466) and with it (1f51f53). Its
+reference adds about 1 uA to the active current. The other changes are
+within 0.5 ns, 0.03 deg and 0.4 nA, and the follower's phase margin and
+the power-down current lose that little to the capacitance and leakage of
+the switches on mir.
 
-@TRIMCOST@
+=================================================  ===============  ===============
+row, worst corner                                  89f7466          1f51f53
+=================================================  ===============  ===============
+wakeup (ss_hot)                                    270.24 ns        270.24 ns
+ready_not_early (ss_hot)                           42.55 ns         42.07 ns
+function (ff_hot)                                  10.961 mV        10.964 mV
+inl (ss_hot)                                       0.1228 LSB       0.1227 LSB
+midcode, 3 sigma of 30 samples (ff_hot)            11.003 mV        11.000 mV
+phase_margin (ss_cold)                             80.26 deg        80.23 deg
+idd_active (tt)                                    29.43 uA         30.45 uA
+idd_powerdown (ff_hot)                             0.2156 uA        0.2160 uA
+powerdown_every_die, 30 samples (ff_hot)           0.2343 uA        0.2336 uA
+noise_stretch (tt)                                 272.7 uVrms      272.6 uVrms
+=================================================  ===============  ===============
 
 9 Model
 =======

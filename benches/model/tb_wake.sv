@@ -8,7 +8,7 @@ module tb_wake;
 
   parameter real GAIN_ERR      = -0.0479;
   parameter real OFFSET_V      = 4.712e-3;
-  parameter real TRIM_STEP_V   = 0.906e-3;
+  parameter real TRIM_STEP_V   = 0.691e-3;
   parameter real SLEW_V_PER_NS = 0.0137;
   parameter real TAU_NS        = 12.0;
   parameter real DELAY_NS      = 0.0;
