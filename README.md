@@ -135,7 +135,7 @@ every row at every corner from the same run.
 | power-down supply current | power | schematic, extracted string | at most 1 uA | 0.216 uA | ff_hot |
 | power-down current with the pins, 30 samples (own row) | pdown | schematic, extracted string | at most 0.5 uA | 0.234 uA | ff_hot |
 | reference current in power-down (own row) | power | schematic, extracted string | at most 0.1 uA | 0.006 uA | ff_hot |
-| gated rail when the sequencer's reset lets go (own row) | pgate | schematic, extracted string | at least 90 % | 99.5 % | ss_cold |
+| gated rail when the sequencer's reset lets go (own row) | pgate | schematic, extracted string | at least 90 % | 99.3 % | ss_cold |
 | vout move while ready is high (own row) | code | schematic, extracted string | at most 1.6 mV | 0.027 mV | tt |
 | ready lead after each code change (own row) | code | schematic, extracted string | at least 0 ns | 10.6 ns | tt |
 | model wake-up against the transistors | model | model against schematic, extracted string | at most 15 % | 4.4 % | ff_hot |
@@ -154,18 +154,20 @@ every row at every corner from the same run.
 | stretch: output noise, 1 kHz to 100 MHz, from .noise | noise | schematic, extracted string | at most 600 uVrms | 272.6 uVrms | tt |
 | stretch: drift of a die trimmed at 27 C and 1.2 V, 30 samples (own row) | trim | schematic, extracted string | at most 2 LSB | 1.54 LSB | ss_cold |
 
-The signoff run of that CI ended `SIGNOFF FAIL ondac`: every row passed but
-the own row on the follower's slew, which is listed in `signoff/pending`,
-and of the five planted faults of the macro, four were caught (the tree on
-the code pins, a tail unit of the follower left out, a sequencer whose
-change comparator leaves out the LSB, and the trim's bits 3 and 4 swapped).
-The fifth, the reset released with pd, gave no figure, because its pgate
-run stopped on 'timestep too small' at ss_hot during the rail's rise. The
-pgate deck now marks the time steps from 0.3 ns after the release, and the
-faulted deck then ran at every corner and missed its row (5.3 to 8.6 % of
-vdd). The drawn string is signed off on its own
-(`signoff/ondac_string.toml`, DRC, LVS and its rows on the extracted
-layout).
+In the final clean-clone run, at 4705a2c, every row gave the same worst
+figure but reset_hold, which moved from 99.5 to 99.3 % with the pgate
+deck's new time-step marks (the figure above is the final one), and the
+run ended `SIGNOFF OPEN ondac`: every row passed but the
+own row on the follower's slew, which is listed in `signoff/pending`, and
+the five planted faults of the macro (the tree on the code pins, a tail
+unit of the follower left out, a sequencer whose change comparator leaves
+out the LSB, the reset released with pd, and the trim's bits 3 and 4
+swapped) were each caught. In the run at 1f51f53 the faulted pgate deck
+had stopped on 'timestep too small' at ss_hot during the rail's rise, so
+the pgate deck now marks the time steps from 0.3 ns after the release. The
+drawn string is signed off on its own (`signoff/ondac_string.toml`, DRC,
+LVS and its rows on the extracted layout) and ended `SIGNOFF PASS
+ondac_string`.
 
 The offset trim adds about 1 uA to the active current at code 32, and
 changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
@@ -173,15 +175,18 @@ changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
 still settles at least 19 ns before ready (wake bench at ss_cold and
 ss_hot).
 
-The CI run at 1f51f53 took 34 min 7 s on 8 cores with 195 CPU minutes
-(11,589 s user and 83 s system), over its budget of 25 minutes, and the top
-bench's transient took 257 to 270 s a corner, over its 4 minutes. The trim
-added 150 runs of the trim bench and the trimmed-die wake-ups, and the gmin
-stepping that its switches bring to the inl sweep makes each inl run about
-2.7 times as long (25.5 against 9.5 s at tt with the deck's options,
-doc/notes/offset-trim.md, section 6). Both budgets are
-listed in `signoff/pending`. The follower's A0 is 27.0 to 29.9 dB over the
-locked corners (`signoff sim` of the stab bench at 1 kHz on the follower of
+The final CI run, at 4705a2c, took 32 min 29 s on 8 cores with 180 CPU
+minutes (10,707 s user and 82 s system, `.ci/run` under `/usr/bin/time`
+with an empty HOME), over its budget of 25 minutes. The top bench's
+transient took 218 to 240 s a corner (ngspice `rusage`, 41,200 to 43,300
+iterations), and its whole deck, with the delay's own run and both
+operating points, 228 to 252 s, over its 4 minutes at three corners. The
+trim added 150 runs of the trim bench and the trimmed-die wake-ups, and the
+gmin stepping that its switches bring to the inl sweep makes each inl run
+about 2.7 times as long (25.5 against 9.5 s at tt with the deck's options,
+doc/notes/offset-trim.md, section 6). Both budgets are listed in
+`signoff/pending`. The follower's A0 is 27.0 to 29.9 dB over the locked
+corners (`signoff sim` of the stab bench at 1 kHz on the follower of
 b557092), short of the published sizing's 34.8 dB, because M2's drain is
 its own gate in the follower (doc/notes/follower-gain.md).
 

@@ -491,3 +491,10 @@ ss_cold (12,330, 41,846), 209.8 s at ss_hot (12,208, 41,270), 224.1 s at
 fs_cold (12,732, 43,065) and 216.4 s at ff_hot (12,453, 41,104), the same
 points and iterations as the runs of H above. The deck's whole run, from
 its first operating point to the end of the measures, took 219 to 235 s.
+
+With the offset trim (39 more devices in the follower) the same marks ran
+at every corner in the final CI run, at 4705a2c (fresh clone, 32 min 29 s
+in all), with 41,206 to 43,289 iterations. The transient took 218.0 s at
+ff_hot, 225.6 s at ss_hot, 233.8 s at ss_cold, 235.0 s at tt and 239.5 s
+at fs_cold, and the whole deck 228 to 252 s, over the budget at tt,
+ss_cold and fs_cold, so the budget is listed in `signoff/pending` again.
