@@ -155,9 +155,9 @@ every row at every corner from the same run.
 | stretch: drift of a die trimmed at 27 C and 1.2 V, 30 samples (own row) | trim | schematic, extracted string | at most 2 LSB | 1.54 LSB | ss_cold |
 
 In the final clean-clone run, at 4705a2c, every row gave the same worst
-figure but reset_hold, which moved from 99.5 to 99.3 % with the pgate
-deck's new time-step marks (the figure above is the final one), and the
-run ended `SIGNOFF OPEN ondac`: every row passed but the
+figure but reset_hold, which is 99.3 % with the pgate deck's new time-step
+marks (99.5 % at 89f7466; the figure above is the final one), and the run
+ended `SIGNOFF OPEN ondac`: every row passed but the
 own row on the follower's slew, which is listed in `signoff/pending`, and
 the five planted faults of the macro (the tree on the code pins, a tail
 unit of the follower left out, a sequencer whose change comparator leaves
