@@ -363,4 +363,6 @@ The own row on the follower's slew (at least 20 V/us) is missed at every
 corner after three attempts, and stays listed in ``signoff/pending``. In
 power-down at trim code 63 the operating point of the follower and bias at
 ss_cold needs a transient start, because nodes between the trim's open
-switches float (review finding T4).
+switches float (review finding T4). Since the trim was added, the top
+bench's run-time budget of 4 minutes a corner and CI's 25 minutes are
+missed (README, section 3); both are listed in ``signoff/pending``.
