@@ -169,6 +169,28 @@ drawn string is signed off on its own (`signoff/ondac_string.toml`, DRC,
 LVS and its rows on the extracted layout) and ended `SIGNOFF PASS
 ondac_string`.
 
+The power gate brought the power-down current at ff_hot from 0.979 uA to
+0.216 uA on nominal devices, and to 0.211 to 0.234 uA on 30 mismatch
+samples. The sequencer's rail sits at vss in power-down, and the header's
+leakage and the always-on gates draw 53 nA together (pd_blocks bench,
+datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns after pd
+falls, and the reset lets go 2.0 to 3.0 ns after it (pgate bench,
+`signoff sim` at the five corners, schematic blocks with the extracted
+string). Wake-ups whose reset lets go about 0.3 ns or 1.05 ns before a
+clock edge take one period more, so the wake-up row is 268 to 270 ns. That
+is within 10 % of the 300 ns stretch limit, so the top bench was run at
+ss_hot on 30 mismatch samples outside CI (`signoff sim signoff/ondac.toml
+top --corner ss_hot --samples 30` on the decks of 37f5126, before the
+present time-step marks and the offset trim): the wake-up was 270.32 to
+270.44 ns and the ready lead 39.4 to 45.8 ns. One sample's short run that
+measures the reset's delay stopped on 'timestep too small' just after the
+release, and `benches/measure.py` on its main run's data gave 270.35 ns.
+That 30-sample run was not repeated on the present design, whose nominal
+wake-up figures are the same to 0.01 ns; it costs about two CPU hours. The
+follower's slew row is missed at every corner: the 8 uA tail charges about
+650 fF, and three resized followers reached at best 15.2 V/us at ss_hot
+(doc/notes/follower-slew.md).
+
 The offset trim adds about 1 uA to the active current at code 32, and
 changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
 4 uV (datasheet, section 8). A die trimmed to either end of the range
