@@ -498,3 +498,11 @@ in all), with 41,206 to 43,289 iterations. The transient took 218.0 s at
 ff_hot, 225.6 s at ss_hot, 233.8 s at ss_cold, 235.0 s at tt and 239.5 s
 at fs_cold, and the whole deck 228 to 252 s, over the budget at tt,
 ss_cold and fs_cold, so the budget is listed in `signoff/pending` again.
+
+The pgate deck, which marked only 1.7 to 3.1 ns after its release, stopped
+on 'timestep too small' at ss_hot 1.4 ns after the release in the CI run at
+1f51f53, with the planted fault that releases the reset with pd, so that
+fault gave no figure. Marks every 0.2 ns from 0.3 ns after the release
+cover the rail's rise, and the faulted deck then ran at all five corners
+and missed its row (5.3 to 8.6 % of vdd); the deck without the fault gave
+99.3 to 99.7 % (`signoff sim`, schematic blocks with the extracted string).
