@@ -67,9 +67,10 @@ cload  vout 0 {cload}
 * a point against about 650 with the default of 10, and the direct first
 * attempt never converged, so it is skipped. rshunt lets gmin stepping
 * finish at ss, 27 C and trim code 36, where the nominal die otherwise fell
-* through to ngspice's transient op (4 of 30 samples at ss_cold still do),
-* and moves the figures by under 3 uV. reltol stays at 1e-6 because at 1e-4
-* a continued operating point of this core stopped 0.26 mV short.
+* through to ngspice's transient op, and moves the figures by under 3 uV.
+* These counts are from the trim block of 13369db, before its switches
+* moved beside mir. reltol stays at 1e-6 because at 1e-4 a continued
+* operating point of this core stopped 0.26 mV short.
 .option klu reltol=1e-6 vntol=1e-8 gminfactor=2 noopiter rshunt=1e13
 
 .control
