@@ -53,10 +53,11 @@ xcore  vref_hi vref_lo ibias d0 d1 d2 d3 d4 d5 0 0 0 0 0 trim_on on on on off vo
 cload  vout 0 {cload}
 
 * Tight tolerances: a step is 3.125 mV, and the default reltol leaves 0.8 mV.
-* Most code changes need gmin stepping once the trim's switches hang on
-* mir. Going to it at once, in finer steps, and rshunt of 1e13 Ohm cut the
-* sweep from 96 to 25 s at tt, and moved no level by more than 0.4 uV.
-.option reltol=1e-6 vntol=1e-8 rshunt=1e13 gminfactor=2 noopiter
+* On mismatch samples most code changes need gmin stepping once the trim's
+* switches hang on mir. Going to it at once, in steps of 1.5, with rshunt of
+* 1e13 Ohm, took 19 CPU minutes for the 31 ss_cold runs, against 23 with
+* steps of 2, with the same levels.
+.option reltol=1e-6 vntol=1e-8 rshunt=1e13 gminfactor=1.5 noopiter
 .dc vindex 0 63 1
 
 .control

@@ -92,3 +92,34 @@ reference, did not help. The deck now goes to gmin stepping at once
 (noopiter) in finer steps (gminfactor 2) with rshunt of 1e13 Ohm. That
 sweep took 25 s at tt with the trim and 9.5 s without it, and moved no
 level by more than 0.4 uV against the default options.
+
+The cause was narrowed further on one ss_cold mismatch sample (sample 6,
+seed 6), with the inl deck run alone in ngspice. With the options above it
+took 44 s and 44 of its 64 points fell back to gmin stepping.
+
+| deck change | points on gmin stepping |
+|---|---|
+| none | 44 |
+| trim taken out | 10 |
+| MOS models without mismatch | 9 |
+| trim reference alone, no units, switches or start switches | 13 |
+| reference and the start switches alone | 36 |
+| the same, without the open start switch between spm and mir | 8 |
+| the trim's switches on mir as lv devices | 51 (half-code steps) |
+| no junction areas on the trim's devices | 57 (half-code steps) |
+| reltol 1e-4 and vntol 1e-6 | 58 (half-code steps) |
+| itl2 of 200 | 56 (half-code steps) |
+
+One open device between mir and a node of the trim's reference is enough,
+whatever its model, junctions or the tolerances, and only with mismatch.
+The code changes that fail are spread evenly over the 64 codes, and more
+Newton iterations do not help, so the iterates do not converge rather than
+converge slowly. A sweep in half-code steps, in which the changing pin's
+source ramps through mid-rail, ran the nominal tt deck in 6 s with no
+fallback, but on the same sample it needed 56 fallbacks and 86 s, and on
+the four other corners' 124 mismatch runs it took 58 CPU minutes, so it was
+not kept. A transient that settles each code for 250 ns took 97 s at tt. A
+gmin factor of 1.5 in place of 2 took 19 CPU minutes for the 31 ss_cold
+runs of `signoff sim signoff/ondac.toml inl --corner ss_cold -j 5`,
+against 23, with every figure the same to five digits, and is kept. The
+cause in the solver's iterates was not found.
