@@ -19,6 +19,7 @@ WAKE_AFTER_READY = 500e-9   # for one wake-up at code 63
 STEP_AFTER_READY = 100e-9   # for any other window
 GLITCH = 5e-9            # code bits that move within this are one change
 PULSE = 50e-9            # code bench: a pulse this short and its return are one change
+SETTLED = 100e-9         # the step bench holds each level this long before it is read
 EDGE = 0.2e-9            # a window ends this long before the pin change that ends it
 RISE = 50e-3             # vout has left the pull-down's level once above this
 CODES = 64
@@ -310,17 +311,54 @@ def inl_levels(table):
 
 
 # --------------------------------------------------------------------------
+# Follower step
+# --------------------------------------------------------------------------
+def first_crossing(time, value, level, after):
+    later = time >= after
+    found = crossings(time[later], value[later], level, rising=True)
+    if not found:
+        raise MeasureError(f"vout never rises through {level:.4g} V after {after:.4g} s")
+    return found[0]
+
+
+def step_parameters(folder, vdd):
+    """Slew (20 to 80 %) and delay (to the 50 % point, less the slew's share)
+    from the follower's wake-up, pole from its small step (10 to 90 %)."""
+    table = read_table(folder / "step.dat", ["time", "v(vout)", "v(vin)", "v(pull_dn)"])
+    time, vout, vin = table["time"], table["v(vout)"], table["v(vin)"]
+    released = crossings(time, table["v(pull_dn)"], vdd / 2, rising=False)
+    stepped = crossings(time, vin, float(vin[0] + vin[-1]) / 2, rising=True)
+    if len(released) != 1 or len(stepped) != 1:
+        raise MeasureError("step.dat: no single release or input step")
+    released, stepped = released[0], stepped[0]
+
+    low = window_mean(time, vout, stepped - SETTLED, stepped)
+    high = window_mean(time, vout, time[-1] - SETTLED / 2, time[-1])
+    rise = {share: first_crossing(time, vout, share * low, released) for share in (0.2, 0.5, 0.8)}
+    slew = 0.6 * low / (rise[0.8] - rise[0.2])
+    delay = rise[0.5] - 0.5 * low / slew - released
+
+    span = high - low
+    edge = [first_crossing(time, vout, low + share * span, stepped) for share in (0.1, 0.9)]
+    tau = (edge[1] - edge[0]) / math.log(9)
+    return slew, tau, delay
+
+
+# --------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("top", "wake", "code", "inl"):
-        raise MeasureError("usage: measure.py top|wake|code|inl (reads $SIGNOFF_DIR)")
+    if len(argv) != 2 or argv[1] not in ("top", "wake", "code", "inl", "step"):
+        raise MeasureError("usage: measure.py top|wake|code|inl|step (reads $SIGNOFF_DIR)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vref_lo, vref_hi = parameter("vref_lo"), parameter("vref_hi")
     if argv[1] in ("top", "wake", "code"):
         table = read_table(folder / f"{argv[1]}.dat", ["time", "v(vout)", "v(ready)", "v(pd)", PULL_DN] + [f"v(d{bit})" for bit in range(6)])
         glitch = PULSE if argv[1] == "code" else GLITCH
         figures = top_figures(table, parameter("vdd"), vref_lo, vref_hi, glitch)
+    elif argv[1] == "step":
+        slew, tau, _ = step_parameters(folder, parameter("vdd"))
+        figures = {"slew_v_per_us": slew * 1e-6, "tau_ns": tau * 1e9}
     else:
         table = read_table(folder / "inl.dat", ["code", "level"])
         figures = linearity(inl_levels(table), vref_lo, vref_hi)

@@ -41,6 +41,7 @@ SOURCES = {
     "trim": "schematic blocks, extracted string",
     "wake": "schematic blocks, extracted string",
     "trim_sweep": "schematic blocks, extracted string",
+    "step": "schematic follower and bias block",
     "noise": "schematic blocks, extracted string, .noise",
     "model": "model against schematic blocks, extracted string",
     "seq": "logic, RTL and gate netlist in Icarus",

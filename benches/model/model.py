@@ -3,7 +3,6 @@
 # model.py    model parameters from block runs, wake-up against transistors
 # ==========================================================================
 
-import math
 import os
 import shutil
 import subprocess
@@ -15,14 +14,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-from measure import MeasureError, crossings, read_table, window_mean  # noqa: E402
+from measure import MeasureError, read_table, step_parameters  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELL_MODELS = [KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / name
                for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 CODES = 64
-SETTLED = 100e-9          # the step bench holds each level this long before it is read
 
 
 # --------------------------------------------------------------------------
@@ -95,37 +93,6 @@ def trim_step(folder):
     return slope
 
 
-def step_parameters(folder, vdd):
-    """Slew (20 to 80 %) and delay (to the 50 % point, less the slew's share)
-    from the follower's wake-up, pole from its small step (10 to 90 %)."""
-    table = read_table(folder / "step.dat", ["time", "v(vout)", "v(vin)", "v(pull_dn)"])
-    time, vout, vin = table["time"], table["v(vout)"], table["v(vin)"]
-    released = crossings(time, table["v(pull_dn)"], vdd / 2, rising=False)
-    stepped = crossings(time, vin, float(vin[0] + vin[-1]) / 2, rising=True)
-    if len(released) != 1 or len(stepped) != 1:
-        raise MeasureError("step.dat: no single release or input step")
-    released, stepped = released[0], stepped[0]
-
-    low = window_mean(time, vout, stepped - SETTLED, stepped)
-    high = window_mean(time, vout, time[-1] - SETTLED / 2, time[-1])
-    rise = {share: first_crossing(time, vout, share * low, released) for share in (0.2, 0.5, 0.8)}
-    slew = 0.6 * low / (rise[0.8] - rise[0.2])
-    delay = rise[0.5] - 0.5 * low / slew - released
-
-    span = high - low
-    edge = [first_crossing(time, vout, low + share * span, stepped) for share in (0.1, 0.9)]
-    tau = (edge[1] - edge[0]) / math.log(9)
-    return slew, tau, delay
-
-
-def first_crossing(time, value, level, after):
-    later = time >= after
-    found = crossings(time[later], value[later], level, rising=True)
-    if not found:
-        raise MeasureError(f"vout never rises through {level:.4g} V after {after:.4g} s")
-    return found[0]
-
-
 # --------------------------------------------------------------------------
 # Transistors and model
 # --------------------------------------------------------------------------
@@ -163,7 +130,7 @@ def main():
     prepare(folder)
 
     block_deck(ROOT / "benches" / "inl.sp", folder, "inl.sp")
-    block_deck(ROOT / "benches" / "model" / "step.sp", folder, "step.sp")
+    block_deck(ROOT / "benches" / "step.sp", folder, "step.sp")
     block_deck(ROOT / "benches" / "model" / "trim.sp", folder, "trim.sp")
     block_deck(ROOT / "benches" / "wake.sp", folder, "wake.sp")
     for deck in ("inl.sp", "step.sp", "trim.sp", "wake.sp"):

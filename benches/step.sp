@@ -1,9 +1,8 @@
-ONDAC model bench: follower wake-up and small step from an ideal source
+ONDAC step bench: follower wake-up and small step from an ideal source
 * ==========================================================================
 * step.sp    follower and bias, wake-up then small step
 * ==========================================================================
-.include header.spice
-.include cells.spice
+.include ../ip/ondac.spice
 .include fixture.spice
 
 * --------------------------------------------------------------------------
