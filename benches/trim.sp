@@ -63,15 +63,16 @@ cload  vout 0 {cload}
 * Operating points
 * Every point is a fresh op. Continuing a paused sweep from the last
 * solution saved little, because most trim units that turned on fell back
-* to gmin stepping all the same. gmin steps of 2 take 220 to 320 iterations
-* a point against about 650 with the default of 10, and the direct first
-* attempt never converged, so it is skipped. rshunt lets gmin stepping
-* finish at ss, 27 C and trim code 36, where the nominal die otherwise fell
-* through to ngspice's transient op, and moves the figures by under 3 uV.
-* These counts are from the trim block of 13369db, before its switches
-* moved beside mir. reltol stays at 1e-6 because at 1e-4 a continued
-* operating point of this core stopped 0.26 mV short.
-.option klu reltol=1e-6 vntol=1e-8 gminfactor=2 noopiter rshunt=1e13
+* to gmin stepping all the same. The direct first attempt never converged,
+* so it is skipped. gmin steps of 2 took 220 to 320 iterations a point
+* against about 650 with the default of 10 (trim block of 13369db), and
+* steps of 1.5 took 4.6 CPU minutes for the 30 ss_cold samples against 5.7
+* with 2, with the same figures. rshunt lets gmin stepping finish at ss,
+* 27 C and trim code 36, where the nominal die otherwise fell through to
+* ngspice's transient op, and moves the figures by under 3 uV. reltol stays
+* at 1e-6 because at 1e-4 a continued operating point of this core stopped
+* 0.26 mV short.
+.option klu reltol=1e-6 vntol=1e-8 gminfactor=1.5 noopiter rshunt=1e13
 
 .control
 * Trim conditions

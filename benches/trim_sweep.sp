@@ -50,7 +50,7 @@ xcore  vref_hi vref_lo ibias low low low low low high trim0 trim1 trim2 trim3 tr
 cload  vout 0 {cload}
 
 * Options as in the trim bench
-.option klu reltol=1e-6 vntol=1e-8 gminfactor=2 noopiter rshunt=1e13
+.option klu reltol=1e-6 vntol=1e-8 gminfactor=1.5 noopiter rshunt=1e13
 .dc vindex 0 63 1
 
 .control
