@@ -69,18 +69,19 @@ xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u p
 xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Slew boost
-* From the pull-down's release until the one-shot below ends, three more
-* tail units raise the tail to 20 uA, and the wake-up slews 2.2 to 2.5 times
-* faster. The loop is compensated for 8 uA only, so the boost ends 36 to 42 ns
-* after the release, once the slew is over at every corner, and the follower
+* From the pull-down's release until the one-shot below ends, xm5c adds 11 to
+* 16 uA to the tail, and the wake-up slews 2.3 to 2.5 times faster. The loop
+* is compensated for the 8 uA tail only, so the boost ends 35 to 41 ns after
+* the release, once the slew is over at every corner, and the follower
 * settles at 8 uA from the operating point it has without the boost. The
-* units match xm5a and carry 3/5 of ibias. The switch ties their drains to
-* foot, which is clamped to vss in power-down, so it has no drain voltage
-* there.
-xm5c bfoot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm5d bfoot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xm5e bfoot vbn vss vss sg13_lv_nmos w=3.5u l=3u ad=1.19p as=1.19p pd=7.68u ps=7.68u
-* half the tail switch, since its drop only lowers the units' drain voltage
+* switch ties the drain to foot, which is clamped to vss in power-down, so
+* it has no drain voltage there.
+* Short, because the gate area loads vbn. Three tail units (31.5 um2) slowed
+* the bias block's start at en_buf, and with it the trim's reference, which
+* cut the ready lead of a die trimmed to code 63 at ss_cold from 19.1 to
+* 13.2 ns.
+xm5c bfoot vbn vss vss sg13_lv_nmos w=5.5u l=1u ad=1.87p as=1.87p pd=11.68u ps=11.68u
+* half the tail switch, since its drop only lowers xm5c's drain voltage
 xswb foot boost bfoot vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Boost one-shot
@@ -91,8 +92,8 @@ xswb foot boost bfoot vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 * vss and no static current flows.
 * least gate on pull_dn_b, whose rise closes the output switch
 xbpc  bdly   pull_dn_b vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* the tail unit's length on vbn, 1.3 to 1.6 uA for 36 to 42 ns
-xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.3u  l=3u    ad=0.442p as=0.442p pd=3.28u ps=3.28u
+* the tail unit's length on vbn, so the delay follows ibias; about 1.5 uA
+xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.4u  l=3u    ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * opens the sink in power-down, where it leaked 15 nA at ff_hot without it
 xbse  bsrc   en_buf    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
 * the least MIM capacitor that the kit's model covers, about 80 fF
@@ -100,11 +101,13 @@ xbc   bdly   vss cap_cmim w=7u l=7u
 * long, since bdly passes the threshold slowly
 xbip  bdly_b bdly      vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbin  bdly_b bdly      vss  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* NOR of pull_dn and bdly_b, so the boost waits for the release. The PMOS on
-* pull_dn is long because it stands off vdd in power-down.
-xbnp1 bnor   pull_dn   vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* NOR of pull_dn_d and bdly_b, so the boost starts once both halves of the
+* output switch are closed, and the tail's step at the start is shared by
+* the node and vout. The PMOS on pull_dn_d is long because it stands off vdd
+* in power-down.
+xbnp1 bnor   pull_dn_d vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbnp2 boost  bdly_b    bnor vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xbnn1 boost  pull_dn   vss  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbnn1 boost  pull_dn_d vss  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbnn2 boost  bdly_b    vss  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Mirror gate hold
