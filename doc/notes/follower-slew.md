@@ -5,8 +5,10 @@ vout, and the follower drives both from ground to the code's level. M2 is off
 for most of that rise, so M1 carries the whole tail, M3 and M4 mirror it, and
 M4 charges the node and the load. The own row `buffer_slew` asks for at least
 20 V/us from 20 to 80 % of the wake-up to 4 LSB below the top code (model
-bench). With the transmission-gate switch of 27f1bbd the design gives 12.1 to
-14.8 V/us, and the row misses at every corner.
+bench). With the transmission-gate switch of 27f1bbd the follower gave 12.1
+to 14.8 V/us, and the row missed at every corner. Three resized followers
+(section 3) did not reach it. A boost of the tail during the slew (section
+4) meets it at 27.9 to 36.6 V/us.
 
 ## 1 Cause
 
@@ -147,16 +149,190 @@ barely moves. The stab bench drives the loop through the real string and
 tree, which the string and tree bench puts at 18 to 21 kOhm at 50 MHz
 (doc/sizing.rst), against the 30 kOhm of the sizing rule.
 
-## 4 Result
+## 4 Slew boost
 
-No attempt meets the row. The best is attempt 3, at 15.22 V/us at ss_hot
-and 15.90 V/us at ss_cold, the most tail current that keeps the bottom
-margin of M5, with the least capacitor that the pole limits allow. Every
-other row held in all three attempts. The design is left as it was at
-0aea553.
+The loop must be stable only at the tail current that it settles with, so
+the tail is raised while the follower slews and brought back before the
+small-signal settling. A one-shot in the follower switches a boost device
+into the tail once the output switch has closed, and switches it out 35 to
+41 ns after the pull-down's release at the five corners. The follower then
+settles at 8 uA from the operating point that it has without the boost. The
+devices of the design at 324ea56 are listed below.
 
-With the pair unchanged, the feedback pole at 5 f_u bounds the slew at the
-slow corners to about 15 V/us at any tail current that the bottom margin
-allows. Reaching 20 V/us needs the feedback pole at 3.1 to 3.8 f_u at
-ff_cold, or a pair with less Cgs1 or lower gm/ID, which costs A0 (see
+| device | W / L (um) | purpose |
+|---|---|---|
+| xm5c | 5.5 / 1 | boost current, 11 to 16 uA, gate on vbn |
+| xswb | 2 / 0.13 | ties the drain of xm5c to foot while boost is high |
+| xbpc | PMOS 0.15 / 0.13 | holds bdly at vdd while pull_dn_b is low |
+| xbsk | 1.4 / 3 | sink on vbn, about 1.5 uA, discharges bdly after the release |
+| xbse | 0.5 / 0.13 | opens the sink in power-down, gate on en_buf |
+| xbc | cap_cmim 7 x 7 | about 80 fF on bdly |
+| xbip, xbin | 0.15 / 0.5 | inverter from bdly to bdly_b |
+| xbnp1, xbnp2 | PMOS 0.15 / 0.5, 0.3 / 0.13 | NOR of pull_dn_d and bdly_b, pull-up |
+| xbnn1, xbnn2 | 0.15 / 0.13 | NOR of pull_dn_d and bdly_b, pull-down |
+
+In power-down and until the release, pull_dn_b is low, so bdly is held at
+vdd, and pull_dn_d holds boost low. When pull_dn_d falls, after both halves
+of the output switch have closed, the NOR raises boost. The sink discharges
+bdly from the rise of pull_dn_b, and when bdly falls through about 0.45 V the
+NOR drops boost. From then on bdly rests at vss, the sink has no drain
+voltage and the inverter and NOR sit at rail levels, so no static current
+flows. The sink and xm5c are biased from vbn, and xbc is a MIM capacitor like
+C1, so the boost is longest at the capacitor's high corner, where the slew is
+slowest. pull_dn_b gains one gate of 0.15 / 0.13 um.
+
+The model bench's step deck was run alone in ngspice on the follower of
+324ea56 with the bias and trim blocks (schematic), with boost and the
+current of xswb probed, and on the follower of b6d37a0 for comparison. The
+table gives the boost's length from the fall of pull_dn to the fall of
+boost, its current 5 to 30 ns after the release, the time from the release
+to the 80 % point of the slew, the largest rise of vout above its final
+level, and the time from the release until vout stays within 1.6 mV of the
+level 4 LSB below the top code. The follower of b6d37a0 never rose above
+its final level.
+
+| corner | boost length | boost current | 80 % point | overshoot | settling, b6d37a0 | settling, 324ea56 |
+|---|---|---|---|---|---|---|
+| tt | 37.7 ns | 13.3 to 13.8 uA | 23.5 ns | 21.1 mV | 105.8 ns | 78.4 ns |
+| ss_cold | 41.0 ns | 10.6 to 11.0 uA | 27.5 ns | 8.7 mV | 108.5 ns | 69.4 ns |
+| ss_hot | 40.2 ns | 12.9 to 13.4 uA | 28.0 ns | 12.0 mV | 132.4 ns | 89.4 ns |
+| fs_cold | 37.4 ns | 12.8 to 13.2 uA | 22.9 ns | 17.5 mV | 95.9 ns | 69.0 ns |
+| ff_hot | 35.2 ns | 15.5 to 16.2 uA | 21.9 ns | 34.2 mV | 106.4 ns | 85.3 ns |
+| ff_cold (a) | 34.6 ns | not run | 20.2 ns | 24.5 mV | 85.7 ns | 65.8 ns |
+
+(a) ff, 1.26 V, -40 C, capacitors at their low corner. It is not a corner
+of the specification.
+
+The overshoot comes at the end of the boost. The tail current falls at
+once in M2, but in M4 only after the mirror's gate has moved, so for a few
+nanoseconds M4 charges the node with the difference. At the fast corners the
+slew is over well before the boost ends, so the step is largest there. In
+the step deck vout has settled 66 to 90 ns before the end of the five clock
+periods after the release, when ready rises.
+
+### 4.1 Attempts on the way
+
+The failures met while the design was sized are listed below. The sink's
+leakage and the three-unit design were found with the benches of section
+4.3, and the others on the step deck run alone.
+
+- Boost size. Before the first commit, with an ideal enable 45 ns long, two
+  more tail units (16 uA) gave 22.41 V/us at ss_hot and three (20 uA) gave
+  27.31 V/us. The margin of two units was too thin.
+- End of the boost. With an ideal enable and two more tail units, a boost
+  of 80 ns at ss_hot outlasted the slew and left vout 7 mV low at 16 uA, and
+  its end then lifted vout to 24.0 mV above its final level. On the
+  three-unit design before its first commit, a longer NMOS on bdly_b in the
+  NOR (1 and 3 um) slowed the fall of boost and raised the overshoot at
+  ff_hot from 25.1 to 26.6 and 29.5 mV. On the design of 324ea56 a second
+  switch in series, gated by bdly itself, lowered it at ff_hot to 13.7 mV
+  with a 0.5 um device, but cut the slew at ss_hot to 25.36 V/us and
+  lengthened its settling to 98.3 ns, and with a 2 um device it left 29.1
+  mV. Neither was kept.
+- Sink leakage. Before the first commit, with the sink's source on vss, the
+  follower drew 82.3 nA in power-down at ff_hot (pd_blocks), against 66.5
+  nA without the boost, because the 1.3 / 3 um sink sat at VGS = 0 with vdd
+  across it. xbse in its source brought this to 68.0 nA.
+- Three tail units (aee07c0). The first commit took three units like xm5a
+  (3 x 3.5 / 3 um) with a 1.3 / 3 um sink and the NOR on pull_dn. Its slew
+  and model figures are given in the next table. In the wake bench the
+  ready lead of a die trimmed to code 63 at ss_cold fell from 19.10 to
+  13.18 ns, and the lowest vout after the release at trim code 0 from -7.40
+  to -17.18 mV. The 31.5 um2 of gate area on vbn slowed the bias block's
+  start at en_buf. The wake deck run alone with inner nodes probed (ss_cold,
+  trim code 63) put mir 5 ns before the release at 0.781 V against 0.679 V,
+  and the trim's pbias at 0.880 V against 0.845 V. Once the boost came in,
+  mir fell by 93 mV within 5 ns and pulled the node down through the Cgd of
+  M4. 324ea56 has one 5.5 / 1 um device (5.5 um2), which carries 11 to 16
+  uA where the three units were sized for 12 uA, starts the boost from
+  pull_dn_d, and has a 1.4 um sink for the shorter boost.
+- Short sink. A 0.65 / 1.5 um sink (a quarter of the gate area on vbn) gave
+  boosts of 40.0 ns at ff_hot to 70.4 ns at ss_cold, because the short
+  device does not follow the tail unit over the corners. The sink kept the
+  length of the tail unit.
+
+### 4.2 Model bench
+
+The model bench gave the figures below at the five corners. Before is the
+CI run at 1f51f53 quoted in the ONDAC datasheet (sections 4 and 9), whose
+follower is that of b6d37a0. Settling is the transistors' wake-up at code 63
+from pd release.
+
+| corner | slew, before | slew, aee07c0 | slew, 324ea56 | settling, before | settling, 324ea56 | model error, before | model error, aee07c0 | model error, 324ea56 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13.65 V/us | 32.10 V/us | 33.19 V/us | 163.3 ns | 140.3 ns | 3.02 % | 1.45 % | 1.30 % |
+| ss_cold | 12.34 V/us | 30.51 V/us | 27.93 V/us | 165.9 ns | 137.3 ns | 2.14 % | 3.06 % | 2.06 % |
+| ss_hot | 12.09 V/us | 27.28 V/us | 27.95 V/us | 189.9 ns | 155.7 ns | 3.34 % | 11.58 % | 9.55 % |
+| fs_cold | 13.79 V/us | 33.34 V/us | 33.57 V/us | 153.3 ns | 131.3 ns | 2.41 % | 0.94 % | 1.41 % |
+| ff_hot | 14.82 V/us | 33.56 V/us | 36.64 V/us | 164.0 ns | 145.8 ns | 4.41 % | 4.13 % | 2.03 % |
+
+The gain error and offset did not change in any digit printed, the trim
+step moved by at most 0.0003 mV (0.8986 to 0.8983 mV at ff_hot), and the
+pole's time constant by at most 0.015 ns (9.70 to 16.51 ns). The model's
+wake-up error rose at ss_hot, where the model settles in 170.6 ns against
+the transistors' 155.7 ns. The model leaves the slew when the
+error falls to SLEW x TAU and then settles with the pole of the 8 uA tail,
+whereas the boosted follower is still slewing there. The model also has one
+slew for the wake-up and for code changes while awake, which are not
+boosted and slew as fast as before the boost.
+
+### 4.3 Other rows
+
+The table compares the other figures with the follower of b6d37a0, from the
+same commands in this worktree unless the CI run at 1f51f53 is named.
+
+| figure | bench, corner | before | 324ea56 |
+|---|---|---|---|
+| phase margin, worst code | stab, ss_cold | 80.23 deg | 80.24 deg |
+| phase margin, worst code | stab, ss_hot | 83.48 deg | 83.49 deg |
+| phase margin, worst code | stab, ff_hot | 83.15 deg | 83.16 deg |
+| f_u | stab, ss_cold | 11.55 to 12.57 MHz | 11.54 to 12.57 MHz |
+| A0 | stab, ss_hot | 27.05 to 28.59 dB | same |
+| INL, nominal | inl, ss_hot | 0.1227 LSB (CI) | 0.1227 LSB |
+| INL, nominal | inl, ff_hot | 0.0698 LSB (CI) | 0.0698 LSB |
+| output noise | noise, tt | 272.6 uVrms | 272.2 uVrms |
+| active supply current | power, tt | 30.45 uA (CI) | 30.45 uA |
+| power-down supply current | power, ff_hot | 0.216 uA (CI) | 0.218 uA |
+| follower and its trim in power-down | pd_blocks, ff_hot | 66.5 nA | 68.1 nA |
+| worst of 30 samples in power-down | pdown, ff_hot | 0.2336 uA (CI) | 0.2382 uA |
+| ready lead | top, ss_hot | 42.07 ns | 55.07 ns |
+| ready lead | top, ss_cold | 46.73 ns | 66.26 ns |
+| wake-up | top, ss_hot and ss_cold | 270.24, 269.72 ns | same |
+| whole-circuit error | top, ss_hot and ss_cold | 6.90, 10.22 mV | same |
+| held_at_wake figure | top, ss_hot and ss_cold | 4.97, 4.65 mV | 5.35, 5.05 mV |
+| release_low figure | top, ss_hot and ss_cold | -3.26, -6.31 mV | -3.27, -7.65 mV |
+| release_rise figure | top, ss_hot and ss_cold | 4.71, 5.30 ns | 4.74, 4.88 ns |
+| ready lead, trim codes 0 and 63 | wake, ss_cold | 62.19, 19.10 ns | 88.83, 17.41 ns |
+| ready lead, trim codes 0 and 63 | wake, ss_hot | 36.57, 38.19 ns | 70.90, 66.41 ns |
+| lowest vout after the release, trim codes 0 and 63 | wake, ss_cold | -7.40, -4.24 mV | -9.27, -5.37 mV |
+| top bench transient, time points, iterations | top, ss_hot | 223.9 s, 12,220, 41,400 | 225.6 s, 12,238, 41,664 |
+| top bench transient, time points, iterations | top, ss_cold | 221.1 s, 12,353, 42,120 | 217.8 s, 12,362, 42,294 |
+
+The top bench's run times are ngspice's rusage figures from runs of two
+corners at a time on a shared machine. The boost adds 0.4 to 0.6 % to the
+iterations.
+
+Every bench figure in this section is from `signoff sim signoff/ondac.toml
+BENCH --corner C --out build/signoff/NAME` on the schematic blocks with the
+extracted string, with `-j 2` where two or more corners ran: the model bench
+at the five corners on aee07c0 and 324ea56, stab at ss_cold, ss_hot and ff_hot, inl at ss_hot and
+ff_hot with `--samples 0`, noise and power at tt, power, pd_blocks and
+pdown (`--samples 30`) at ff_hot, wake at ss_cold and ss_hot with `--at
+trim=0,63`, and top at ss_hot and ss_cold.
+
+## 5 Result
+
+Without the boost, no attempt met the row. The best was attempt 3, at 15.22
+V/us at ss_hot, because the feedback pole at 5 f_u bounds the slew at the
+slow corners to about 15 V/us at any tail current that the bottom margin of
+M5 allows. Reaching 20 V/us that way needs the feedback pole at 3.1 to 3.8
+f_u at ff_cold, or a pair with less Cgs1 or lower gm/ID, which costs A0 (see
 follower-gain.md).
+
+The slew boost of 324ea56 meets the row at every corner, at 27.93 V/us at
+ss_cold and 27.95 V/us at ss_hot, and every other row holds. It shortens
+the wake-up's settling by 18 to 34 ns in the model bench. It costs 1.5 nA
+of power-down current in the follower at ff_hot, 1.7 ns of the ready lead of
+a die trimmed to code 63 at ss_cold, an overshoot of up to 34 mV at ff_hot
+before ready rises, and it raises the model's wake-up error at ss_hot from
+3.34 to 9.55 %.
