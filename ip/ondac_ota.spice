@@ -92,7 +92,7 @@ xswb foot boost bfoot vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 * vss and no static current flows.
 * least gate on pull_dn_b, whose rise closes the output switch
 xbpc  bdly   pull_dn_b vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* the tail unit's length on vbn, so the delay follows ibias; about 1.5 uA
+* the tail unit's length on vbn, so the delay follows ibias; 1.5 to 1.8 uA
 xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.4u  l=3u    ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * opens the sink in power-down, where it leaked 15 nA at ff_hot without it
 xbse  bsrc   en_buf    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u

@@ -164,7 +164,7 @@ devices of the design at 324ea56 are listed below.
 | xm5c | 5.5 / 1 | boost current, 11 to 16 uA, gate on vbn |
 | xswb | 2 / 0.13 | ties the drain of xm5c to foot while boost is high |
 | xbpc | PMOS 0.15 / 0.13 | holds bdly at vdd while pull_dn_b is low |
-| xbsk | 1.4 / 3 | sink on vbn, about 1.5 uA, discharges bdly after the release |
+| xbsk | 1.4 / 3 | sink on vbn, 1.5 to 1.8 uA (tt, ss_hot, ff_hot), discharges bdly after the release |
 | xbse | 0.5 / 0.13 | opens the sink in power-down, gate on en_buf |
 | xbc | cap_cmim 7 x 7 | about 80 fF on bdly |
 | xbip, xbin | 0.15 / 0.5 | inverter from bdly to bdly_b |
@@ -183,7 +183,7 @@ slowest. pull_dn_b gains one gate of 0.15 / 0.13 um.
 
 The model bench's step deck was run alone in ngspice on the follower of
 324ea56 with the bias and trim blocks (schematic), with boost and the
-current of xswb probed, and on the follower of b6d37a0 for comparison. The
+currents of xswb and the sink probed, and on the follower of b6d37a0 for comparison. The
 table gives the boost's length from the fall of pull_dn to the fall of
 boost, its current 5 to 30 ns after the release, the time from the release
 to the 80 % point of the slew, the largest rise of vout above its final
