@@ -68,6 +68,48 @@ xswn out pull_dn_b node vss sg13_lv_nmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1
 xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* Slew boost
+* From the pull-down's release until the one-shot below ends, xm5c adds 11 to
+* 16 uA to the tail, and the wake-up slews 2.3 to 2.5 times faster. The loop
+* is compensated for the 8 uA tail only, so the boost ends 35 to 41 ns after
+* the release, once the slew is over at every corner, and the follower
+* settles at 8 uA from the operating point it has without the boost. The
+* switch ties the drain to foot, which is clamped to vss in power-down, so
+* it has no drain voltage there.
+* Short, because the gate area loads vbn. Three tail units (31.5 um2) slowed
+* the bias block's start at en_buf, and with it the trim's reference, which
+* cut the ready lead of a die trimmed to code 63 at ss_cold from 19.1 to
+* 13.2 ns.
+xm5c bfoot vbn vss vss sg13_lv_nmos w=5.5u l=1u ad=1.87p as=1.87p pd=11.68u ps=11.68u
+* half the tail switch, since its drop only lowers xm5c's drain voltage
+xswb foot boost bfoot vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Boost one-shot
+* The pull-down holds bdly at vdd. After the release the sink discharges it
+* into xbc, and the boost ends when bdly falls through about 0.45 V. xbc is a
+* MIM capacitor like C1, so the boost is longest at the capacitor's high
+* corner, where the slew is slowest. Once the boost has ended bdly rests at
+* vss and no static current flows.
+* least gate on pull_dn_b, whose rise closes the output switch
+xbpc  bdly   pull_dn_b vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the tail unit's length on vbn, so the delay follows ibias; 1.5 to 1.8 uA
+xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.4u  l=3u    ad=0.476p as=0.476p pd=3.48u ps=3.48u
+* opens the sink in power-down, where it leaked 15 nA at ff_hot without it
+xbse  bsrc   en_buf    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+* the least MIM capacitor that the kit's model covers, about 80 fF
+xbc   bdly   vss cap_cmim w=7u l=7u
+* long, since bdly passes the threshold slowly
+xbip  bdly_b bdly      vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbin  bdly_b bdly      vss  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* NOR of pull_dn_d and bdly_b, so the boost starts once both halves of the
+* output switch are closed, and the tail's step at the start is shared by
+* the node and vout. The PMOS on pull_dn_d is long because it stands off vdd
+* in power-down.
+xbnp1 bnor   pull_dn_d vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbnp2 boost  bdly_b    bnor vdd sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xbnn1 boost  pull_dn_d vss  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbnn2 boost  bdly_b    vss  vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * Mirror gate hold
 xpu  mir en_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
@@ -123,5 +165,11 @@ c_out out vss 2f
 c_pull_dn_b pull_dn_b vss 0.5f
 * estimate
 c_pull_dn_d pull_dn_d vss 1f
+* estimate
+c_bfoot bfoot vss 1f
+* estimate
+c_bdly bdly vss 1f
+* estimate
+c_boost boost vss 1f
 
 .ends ondac_ota
