@@ -554,3 +554,58 @@ and ran its own ngspice decks of the follower, the bias block and the trim.
      - The pin tables state that the pins change only in power-down and
        that a change while awake leaves ready high.
      - pin tables of the README and the datasheet.
+
+7 Slew boost
+============
+
+The tail boost of the follower (note on the follower's slew, section 4)
+brought the own slew row from 12.1 to 27.9 V/us at ss_hot. The points below
+were found while it was sized and run on the step, model, wake and top
+benches (schematic blocks with the extracted string).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - When the boost ends, M2 drops the extra current at once and M4 only
+       once the mirror's gate has moved, so vout rises 8.7 to 34.2 mV above
+       its final level (ff_hot the most) about 35 to 41 ns after the
+       pull-down's release.
+     - moderate
+     - Not fixed. vout settles 66 to 90 ns before ready rises (step bench
+       alone), and ready leads settling by 55 to 79 ns in the top bench.
+       A slower end of the boost lowered the overshoot only at the cost of
+       the slew.
+     - top bench at every corner (``ready_not_early``, ``wakeup``).
+   * - B2
+     - The model has one slew for wake-ups and code changes. It now takes
+       the boosted wake-up slew, so code changes in the model slew about
+       2.3 times faster than the transistors.
+     - minor
+     - Not fixed. The model's wake-up still agrees within 9.6 %.
+     - model bench (``model_wakeup``) for the wake-up only.
+   * - B3
+     - Three tail units on vbn slowed the bias block's start and cut the
+       ready lead of a die trimmed to code 63 at ss_cold to 13.2 ns.
+     - moderate
+     - One 5.5 / 1 um boost device in their place, started once the output
+       switch has closed.
+     - wake bench at ss_cold and ss_hot (``trimmed_ready_not_early``).
+   * - B4
+     - The sink that times the boost leaked 15 nA in power-down at ff_hot
+       with its source on vss.
+     - minor
+     - A switch on en_buf in its source.
+     - power bench (``idd_powerdown``), pdown bench on 30 samples.
+   * - B5
+     - The boost's length was run on nominal devices at five corners and
+       ff_cold only, not on mismatch samples.
+     - minor
+     - Open.
+     - step bench at every corner (``buffer_slew``, ``buffer_pole``).
