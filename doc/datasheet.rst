@@ -146,8 +146,8 @@ stretch gate nothing. The limits are the specification's, and the rows
 named held_at_wake, release_low, release_rise, iref_powerdown,
 code_ready_hold, code_ready_not_early, buffer_slew, buffer_pole,
 powerdown_every_die and reset_hold are the project's own. The buffer_slew
-row misses at every corner and is listed in ``signoff/pending`` with its
-three attempts (note on the follower's slew).
+and buffer_pole rows come from the step bench, a wake-up and a 4 LSB step
+of the follower and bias block alone.
 
 .. include:: tables/rows.rst
 
@@ -195,6 +195,7 @@ sizing) holds the operating points and limits at every corner and crossing.
 item                   published           this design                 reason
 =====================  ==================  ==========================  ================================================
 tail current           4 uA                8 uA (2/5 of ibias)         slew of the wake-up, 12 and 16 uA gave less A0
+tail boost             none                11-16 uA for 35-41 ns       slew of the wake-up, the loop settles at 8 uA
 pair W / L             gm/ID 10, L 5 um    3.5 / 4 um, gm/ID 8-13      A0 against settling, bottom margin of M5
 mirror W / L           gm/ID 5, L 5 um     104 / 0.5 um, gm/ID 23-38   VSG3 low enough for M1 at 1.14 V, low gds4
 tail W / L             gm/ID 5, L 5 um     2 x 3.5 / 3 um              VDS5 is only 0.2 V at vin = 0.7 V, ss_cold
@@ -312,11 +313,11 @@ The table gives the parameters from the same run as section 4.
 
 .. include:: tables/model.rst
 
-The trim step is 0.906 mV (0.290 LSB) at tt and 1.119 mV (0.358 LSB) at
-ss_hot, from ``signoff sim`` of the model bench at those corners (schematic
-follower and bias). The steps above trim code 32 are 1.56 times those below
-it at tt and 1.55 times at ss_hot, so the model's output is up to 6.4 mV low
-at tt and 7.7 mV low at ss_hot at the ends of the trim range.
+The trim step in the table is the slope of a line through the follower's
+output at the 64 trim codes. The steps themselves are given per corner in
+section 8. The wake-up slew in the table includes the follower's tail boost,
+which acts only after a pd release, so a code change in the model slews
+faster than on the transistors (review finding B2).
 
 The settling of every one of the 4,032 code-to-code steps through the model
 is recorded in ONDAC model code steps, with the tt parameters.
@@ -359,9 +360,11 @@ shown below. The rest of the macro is not drawn.
 12 Open items
 =============
 
-The own row on the follower's slew (at least 20 V/us) is missed at every
-corner after three attempts, and stays listed in ``signoff/pending``. In
-power-down at trim code 63 the operating point of the follower and bias at
+At the end of the follower's slew boost vout rises up to 34 mV above its
+final level (ff_hot), about 40 ns after the pull-down's release, and settles
+again well before ready (review finding B1). The model has one slew, the
+boosted one of the wake-up, so its code changes are faster than the
+transistors' (B2). In power-down at trim code 63 the operating point of the follower and bias at
 ss_cold needs a transient start, because nodes between the trim's open
 switches float (review finding T4). Since the trim was added, the top
 bench's run-time budget of 4 minutes a corner and CI's 25 minutes are

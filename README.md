@@ -18,7 +18,10 @@ gates selects the tap into the non-inverting input of a 5T follower with an
 NMOS pair. The follower's tail is mirrored from the 20 uA bias pin through
 switches that open in power-down, when an NMOS also pulls the output to
 ground. The output switch is a transmission gate whose NMOS half closes
-first, so vout is driven from ground as soon as the pull-down lets go. A
+first, so vout is driven from ground as soon as the pull-down lets go. For
+35 to 41 ns after that a one-shot on the bias current adds 11 to 16 uA to
+the 8 uA tail, so the wake-up slews about 2.3 times faster, and the loop
+settles at the tail it is compensated for. A
 sequencer synthesised onto the kit's standard cells enables the bias and
 the string when its reset lets go, the buffer at the first clock edge,
 releases the pull-down at the second, and raises ready five edges later.
@@ -187,9 +190,11 @@ measures the reset's delay stopped on 'timestep too small' just after the
 release, and `benches/measure.py` on its main run's data gave 270.35 ns.
 That 30-sample run was not repeated on the present design, whose nominal
 wake-up figures are the same to 0.01 ns; it costs about two CPU hours. The
-follower's slew row is missed at every corner: the 8 uA tail charges about
-650 fF, and three resized followers reached at best 15.2 V/us at ss_hot
-(doc/notes/follower-slew.md).
+follower's tail is boosted by 11 to 16 uA for 35 to 41 ns after the
+pull-down's release, which raised its wake-up slew from 12.1 to 27.9 V/us at
+ss_hot, and the loop then settles at its 8 uA tail. At the end of the boost
+vout rises up to 34 mV above its final level and settles again well before
+ready (doc/notes/follower-slew.md, section 4).
 
 The offset trim adds about 1 uA to the active current at code 32, and
 changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
