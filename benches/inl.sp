@@ -56,8 +56,10 @@ cload  vout 0 {cload}
 * On mismatch samples most code changes need gmin stepping once the trim's
 * switches hang on mir. Going to it at once, in steps of 1.5, with rshunt of
 * 1e13 Ohm, took 19 CPU minutes for the 31 ss_cold runs, against 23 with
-* steps of 2, with the same levels.
-.option reltol=1e-6 vntol=1e-8 rshunt=1e13 gminfactor=1.5 noopiter
+* steps of 2, with the same levels. KLU takes about 14 % less time an
+* iteration than Sparse on this core, and moved no level by more than
+* 1 nV (ss_cold sample 6).
+.option klu reltol=1e-6 vntol=1e-8 rshunt=1e13 gminfactor=1.5 noopiter
 .dc vindex 0 63 1
 
 .control
