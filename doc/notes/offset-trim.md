@@ -123,3 +123,7 @@ gmin factor of 1.5 in place of 2 took 19 CPU minutes for the 31 ss_cold
 runs of `signoff sim signoff/ondac.toml inl --corner ss_cold -j 5`,
 against 23, with every figure the same to five digits, and is kept. The
 cause in the solver's iterates was not found.
+KLU in place of Sparse, on the same sample with those options, took 35 s
+against 40 s for the same iterations (16,998 against 16,675), and 52
+against 61 s on the nominal ss_cold deck, with every level within 1 nV,
+so the inl deck now sets it too.
