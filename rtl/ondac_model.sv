@@ -6,7 +6,10 @@
 
 // Typical corner, from the model bench's block runs at tt. Gain error and
 // offset are the line through the inl deck's 64 levels. The hold after the
-// pull-down lets go, the slew and the pole come from the follower's step deck.
+// pull-down lets go and the pole come from the follower's step deck. The
+// model has one slew. Its default is the follower's slew without the tail
+// boost (step deck at tt, CI run at 1f51f53), which code changes see. The
+// model bench passes in the boosted slew of the wake-up, 2.4 times faster.
 // The output switch passes ground, so the follower drives vout from the
 // release and the step deck's fit of the hold (-0.74 ns) is taken as none.
 // The trim step is the slope of the line through the trim deck's 64 levels.
