@@ -506,3 +506,22 @@ fault gave no figure. Marks every 0.2 ns from 0.3 ns after the release
 cover the rail's rise, and the faulted deck then ran at all five corners
 and missed its row (5.3 to 8.6 % of vdd); the deck without the fault gave
 99.3 to 99.7 % (`signoff sim`, schematic blocks with the extracted string).
+
+## 11 Maximum step after the slew boost
+
+With the follower's slew boost the top bench ran at all five corners with
+the marks of H (`signoff sim signoff/ondac.toml top code`, six runs at a
+time on this machine, schematic blocks with the extracted string): the
+transient took 217.6 s at tt, 225.9 s at ss_cold, 222.7 s at ss_hot, 225.0
+s at fs_cold and 223.4 s at ff_hot, with 41,433 to 43,485 iterations, and
+the whole deck 228 to 238 s. The boost adds 0.4 to 0.6 % to the iterations.
+
+In a period after ready a run spends about 18 time points on the rising
+clock edge, 16 on the falling one and one each nanosecond between them,
+because the print step of 1 ns is also the largest step (tt, CI run at
+4705a2c, 67 points a period from 500 to 800 ns). A largest step of 3 ns
+cut the time points from about 12,400 to 10,300 and the iterations by 9 %
+(tt, ss_cold and ss_hot), but at tt the second wake-up's ready came four
+periods late, so the window after it ended 5 ns after ready and the run
+gave no figures. The sequencer's timing near a release depends on the
+step, so the largest step stays at 1 ns.
