@@ -181,15 +181,18 @@ falls, and the reset lets go 2.0 to 3.0 ns after it (pgate bench,
 `signoff sim` at the five corners, schematic blocks with the extracted
 string). Wake-ups whose reset lets go about 0.3 ns or 1.05 ns before a
 clock edge take one period more, so the wake-up row is 268 to 270 ns. That
-is within 10 % of the 300 ns stretch limit, so the top bench was run at
-ss_hot on 30 mismatch samples outside CI (`signoff sim signoff/ondac.toml
-top --corner ss_hot --samples 30` on the decks of 37f5126, before the
-present time-step marks and the offset trim): the wake-up was 270.32 to
-270.44 ns and the ready lead 39.4 to 45.8 ns. One sample's short run that
-measures the reset's delay stopped on 'timestep too small' just after the
-release, and `benches/measure.py` on its main run's data gave 270.35 ns.
-That 30-sample run was not repeated on the present design, whose nominal
-wake-up figures are the same to 0.01 ns; it costs about two CPU hours. The
+is within 10 % of the 300 ns stretch limit, so the wake-up was run on 30
+mismatch samples at ss_hot outside CI on the present design. The top bench
+(`signoff sim signoff/ondac.toml top --corner ss_hot --samples 30`) ran
+through on 13 of the 30 samples, and 17 stopped on 'timestep too small' at
+vref_hi at times spread over the run, so that run gave no figures. The
+wake bench, one wake-up at code 63 with the release 3 ns after a rising
+edge (`signoff sim signoff/ondac.toml wake --corner ss_hot --samples 30
+--at trim=32`), ran on all 30: the wake-up was 231.93 to 231.96 ns and
+ready led settling by 74.4 to 81.4 ns. The wake-up time is a count of
+clock periods, which mismatch does not move, and the top bench's 270.2 ns
+comes from a release 1.05 ns before an edge, which adds a period.
+The
 follower's tail is boosted by 11 to 16 uA for 35 to 41 ns after the
 pull-down's release, which raised its wake-up slew from 12.1 to 27.9 V/us at
 ss_hot, and the loop then settles at its 8 uA tail. At the end of the boost

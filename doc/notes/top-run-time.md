@@ -525,3 +525,14 @@ cut the time points from about 12,400 to 10,300 and the iterations by 9 %
 periods late, so the window after it ended 5 ns after ready and the run
 gave no figures. The sequencer's timing near a release depends on the
 step, so the largest step stays at 1 ns.
+
+On 30 mismatch samples at ss_hot (`signoff sim signoff/ondac.toml top
+--corner ss_hot --samples 30`, after the boost) 17 runs stopped on
+'timestep too small' with a step of 1.25e-21 s, every one at vref_hi: at
+0.173 us (two samples), 0.266 us (three), 0.985 us (four), 1.048 us (three),
+1.141, 1.873, 2.329, 2.485 and 2.735 us. These are after the releases and
+the code changes, in and out of the boost, and the nominal corners ran
+through. The marks of H were chosen on nominal devices only. The wake-up
+figures under mismatch were taken from the wake bench on the same 30
+samples, which ran through (README, section 3). The stops at vref_hi are
+not mended.
