@@ -364,7 +364,10 @@ At the end of the follower's slew boost vout rises up to 34 mV above its
 final level (ff_hot), about 40 ns after the pull-down's release, and settles
 again well before ready (review finding B1). The model has one slew, the
 boosted one of the wake-up, so its code changes are faster than the
-transistors' (B2). In power-down at trim code 63 the operating point of the follower and bias at
+transistors' (B2). On 30 mismatch samples at ss_hot the top bench stopped
+on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
+comes from the wake bench, which ran on all 30 (README, section 3). In
+power-down at trim code 63 the operating point of the follower and bias at
 ss_cold needs a transient start, because nodes between the trim's open
 switches float (review finding T4). Since the trim was added, the top
 bench's run-time budget of 4 minutes a corner and CI's 25 minutes are
