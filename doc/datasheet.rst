@@ -195,7 +195,7 @@ sizing) holds the operating points and limits at every corner and crossing.
 item                   published           this design                 reason
 =====================  ==================  ==========================  ================================================
 tail current           4 uA                8 uA (2/5 of ibias)         slew of the wake-up, 12 and 16 uA gave less A0
-tail boost             none                11-16 uA for 35-41 ns       slew of the wake-up, the loop settles at 8 uA
+tail boost             none                10-16 uA for 24-28 ns       slew of the wake-up, the loop settles at 8 uA
 pair W / L             gm/ID 10, L 5 um    3.5 / 4 um, gm/ID 8-13      A0 against settling, bottom margin of M5
 mirror W / L           gm/ID 5, L 5 um     104 / 0.5 um, gm/ID 23-38   VSG3 low enough for M1 at 1.14 V, low gds4
 tail W / L             gm/ID 5, L 5 um     2 x 3.5 / 3 um              VDS5 is only 0.2 V at vin = 0.7 V, ss_cold
@@ -360,9 +360,7 @@ shown below. The rest of the macro is not drawn.
 12 Open items
 =============
 
-At the end of the follower's slew boost vout rises up to 34 mV above its
-final level (ff_hot), about 40 ns after the pull-down's release, and settles
-again well before ready (review finding B1). The model has one slew, the
+The model has one slew, the
 boosted one of the wake-up, so its code changes are faster than the
 transistors' (B2). On 30 mismatch samples at ss_hot the top bench stopped
 on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch

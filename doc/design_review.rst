@@ -559,9 +559,13 @@ and ran its own ngspice decks of the follower, the bias block and the trim.
 ============
 
 The tail boost of the follower (note on the follower's slew, section 4)
-brought the own slew row from 12.1 to 27.9 V/us at ss_hot. The points below
-were found while it was sized and run on the step, model, wake and top
-benches (schematic blocks with the extracted string).
+brought the own slew row from 12.1 to 27.9 V/us at ss_hot. B2 to B5 were
+found while it was sized and run on the step, model, wake and top benches
+(schematic blocks with the extracted string). The boost was then reviewed
+by a reviewer who read only the specification, the plan and the changed
+netlists, and ran its own decks of the analog core with timed enables at
+the corners, on a few mismatch samples and with vdd ramps. B1, B6 and B7
+are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -573,22 +577,26 @@ benches (schematic blocks with the extracted string).
      - Fix
      - Covered by
    * - B1
-     - When the boost ends, M2 drops the extra current at once and M4 only
-       once the mirror's gate has moved, so vout rises 8.7 to 34.2 mV above
-       its final level (ff_hot the most) about 35 to 41 ns after the
-       pull-down's release.
+     - The tail's step at the end of the boost kicks vsel by 34 to 50 mV
+       through the input pair. A boost of 35 to 41 ns ended near the final
+       level, so vout rose 18 to 45 mV past it at code 63 and up to 60 mV
+       at code 32, and took 40 to 60 ns to come back. At code 32 the
+       wake-up settled later than without the boost at tt, ss_hot and
+       ff_hot.
      - moderate
-     - Not fixed. vout settles 66 to 90 ns before ready rises (step bench
-       alone), and ready leads settling by 55 to 79 ns in the top bench.
-       A slower end of the boost lowered the overshoot only at the cost of
-       the slew.
-     - top bench at every corner (``ready_not_early``, ``wakeup``).
+     - The one-shot's capacitor went from 7 to 5.7 um square, so the boost
+       ends 24 to 28 ns after the release while vout is still short of its
+       level. The step bench then gives at most 1.9 mV of overshoot and
+       settles in 52 to 91 ns, against 69 to 89 ns.
+     - step bench at every corner (``buffer_slew``); top bench at every
+       corner (``ready_not_early``).
    * - B2
      - The model has one slew for wake-ups and code changes. It now takes
        the boosted wake-up slew, so code changes in the model slew about
        2.3 times faster than the transistors.
      - minor
-     - Not fixed. The model's wake-up still agrees within 9.6 %.
+     - Not fixed. The model's default slew is the unboosted one, and the
+       model's wake-up agrees within the row's limit.
      - model bench (``model_wakeup``) for the wake-up only.
    * - B3
      - Three tail units on vbn slowed the bias block's start and cut the
@@ -604,8 +612,29 @@ benches (schematic blocks with the extracted string).
      - A switch on en_buf in its source.
      - power bench (``idd_powerdown``), pdown bench on 30 samples.
    * - B5
-     - The boost's length was run on nominal devices at five corners and
-       ff_cold only, not on mismatch samples.
+     - The boost's length was run on nominal devices only while it was
+       sized.
      - minor
-     - Open.
+     - The reviewer's ten mismatch samples (tt, ss_cold, ss_hot, ff_hot)
+       gave 33.3 to 40.1 ns for the 7 um capacitor. The 5.7 um capacitor
+       was not run on samples.
      - step bench at every corner (``buffer_slew``, ``buffer_pole``).
+   * - B6
+     - The boost current is 10.9 uA at ss_cold (10.5 uA on one sample),
+       below the 11 to 16 uA that the netlist's comment gave, and the
+       boost's length at crossings (ss with the low capacitor, ff at
+       -40 C, ff_hot with the high capacitor) lay 0.8 ns below and 1.3 ns
+       above the five corners' range.
+     - minor
+     - The comment gives 10 to 16 uA.
+     - step bench at every corner.
+   * - B7
+     - At ss_cold with trim code 63 the boost gains nothing, and the ready
+       lead of the reviewer's deck was 9.0 ns on nominal devices and 6.2
+       to 12.4 ns on three samples. The trim's nbias is at 3 mV 30 ns
+       after the release, against 0.30 V settled, and the boost's load on
+       vbn costs 1.8 ns there.
+     - minor
+     - Not fixed. The trim's start up, not the boost, sets it. The wake
+       bench with the sequencer keeps the lead above 0.
+     - wake bench at ss_cold and ss_hot (``trimmed_ready_not_early``).

@@ -69,13 +69,14 @@ xswt tail en_buf foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u p
 xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * Slew boost
-* From the pull-down's release until the one-shot below ends, xm5c adds 11 to
+* From the pull-down's release until the one-shot below ends, xm5c adds 10 to
 * 16 uA to the tail, and the wake-up slews 2.3 to 2.5 times faster. The loop
-* is compensated for the 8 uA tail only, so the boost ends 35 to 41 ns after
-* the release, once the slew is over at every corner, and the follower
-* settles at 8 uA from the operating point it has without the boost. The
-* switch ties the drain to foot, which is clamped to vss in power-down, so
-* it has no drain voltage there.
+* is compensated for the 8 uA tail only, so the boost ends 24 to 28 ns after
+* the release, while vout is still short of its level, and the follower
+* finishes at 8 uA. The tail's step at the boost's end kicks vsel through
+* the pair. A boost of 35 to 41 ns ended near the level and the kick threw
+* vout 9 to 34 mV past it. The switch ties the drain to foot, which is
+* clamped to vss in power-down, so it has no drain voltage there.
 * Short, because the gate area loads vbn. Three tail units (31.5 um2) slowed
 * the bias block's start at en_buf, and with it the trim's reference, which
 * cut the ready lead of a die trimmed to code 63 at ss_cold from 19.1 to
@@ -96,8 +97,8 @@ xbpc  bdly   pull_dn_b vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p
 xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.4u  l=3u    ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * opens the sink in power-down, where it leaked 15 nA at ff_hot without it
 xbse  bsrc   en_buf    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-* the least MIM capacitor that the kit's model covers, about 80 fF
-xbc   bdly   vss cap_cmim w=7u l=7u
+* about 50 fF, for a boost of 24 to 28 ns
+xbc   bdly   vss cap_cmim w=5.7u l=5.7u
 * long, since bdly passes the threshold slowly
 xbip  bdly_b bdly      vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbin  bdly_b bdly      vss  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u

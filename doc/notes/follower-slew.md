@@ -320,6 +320,36 @@ ff_hot with `--samples 0`, noise and power at tt, power, pd_blocks and
 pdown (`--samples 30`) at ff_hot, wake at ss_cold and ss_hot with `--at
 trim=0,63`, and top at ss_hot and ss_cold.
 
+### 4.4 Shorter boost after the review
+
+An independent review of the boost, on its own decks of the analog core
+with timed enables, found that the tail's step at the end of the boost
+kicks vsel by 34 to 50 mV through the input pair, so a boost that ends
+near the final level throws vout past it and costs 40 to 60 ns to recover.
+At code 32 the boost of 324ea56 made the wake-up settle later than without
+it at three of four corners. A smaller capacitor on bdly ends the boost
+while vout is still well short of its level. The step bench gave the
+figures below for the capacitor drawn at 7, 6.3, 5.7, 5.3 and 5 um square
+(`signoff sim signoff/ondac.toml step` at the five corners, schematic
+follower and bias). Overshoot is the largest rise of vout above its level
+4 LSB below the top code, and settling the time from the release until vout
+stays within 1.6 mV of that level.
+
+| capacitor | slew, worst | overshoot, worst | settling, tt / ss_cold / ss_hot / fs_cold / ff_hot |
+|---|---|---|---|
+| 7 um, 75 fF (324ea56) | 27.93 V/us, ss_cold | 34.2 mV, ff_hot | 78.2 / 69.2 / 89.2 / 68.8 / 85.1 ns |
+| 6.3 um | 27.91 V/us, ss_cold | 18.6 mV, ff_hot | 64.3 / 59.6 / 64.7 / 56.4 / 75.2 ns |
+| 5.7 um, 50 fF | 27.89 V/us, ss_cold | 1.9 mV, ff_hot | 61.5 / 73.9 / 91.4 / 55.8 / 52.2 ns |
+| 5.3 um | 28.38 V/us, ss_cold | 1.5 mV, ff_hot | 70.4 / 77.8 / 97.4 / 62.8 / 63.6 ns |
+| 5 um | 25.78 V/us, ss_cold | 1.1 mV, all | 74.2 / 80.9 / 101.0 / 65.9 / 71.1 ns |
+
+The design takes 5.7 um, the smallest overshoot that keeps the slew and
+the best settling at three corners, 2.2 ns later than 7 um at ss_hot and
+4.7 ns later at ss_cold. Its boost runs from 1.1 to 1.7 ns after the
+release until 24.4 ns (ff_hot) to 28.3 ns (ss_cold), from the same deck
+with the boost node saved. About 1.1 mV of the overshoot at every
+capacitor is the approach of the small-signal response to its level.
+
 ## 5 Result
 
 Without the boost, no attempt met the row. The best was attempt 3, at 15.22
