@@ -161,7 +161,7 @@ devices of the design at 324ea56 are listed below.
 
 | device | W / L (um) | purpose |
 |---|---|---|
-| xm5c | 5.5 / 1 | boost current, 11 to 16 uA, gate on vbn |
+| xm5c | 5.5 / 1 | boost current, 10 to 16 uA, gate on vbn |
 | xswb | 2 / 0.13 | ties the drain of xm5c to foot while boost is high |
 | xbpc | PMOS 0.15 / 0.13 | holds bdly at vdd while pull_dn_b is low |
 | xbsk | 1.4 / 3 | sink on vbn, 1.5 to 1.8 uA (tt, ss_hot, ff_hot), discharges bdly after the release |
@@ -366,3 +366,12 @@ of power-down current in the follower at ff_hot, 1.7 ns of the ready lead of
 a die trimmed to code 63 at ss_cold, an overshoot of up to 34 mV at ff_hot
 before ready rises, and it raises the model's wake-up error at ss_hot from
 3.34 to 9.55 %.
+
+With the 5.7 um capacitor of section 4.4 the boost ends 24 to 28 ns after
+the release, the slew row holds at 27.89 V/us at ss_cold, and the step
+bench's overshoot is at most 1.9 mV. The top bench then ran at all five
+corners with ready leading settling by 64.3 ns (ss_hot) to 88.0 ns
+(ff_hot), against 55.1 to 79.3 ns with 7 um and 42.1 ns at ss_hot before
+the boost, and the wake bench gave a lead of 17.46 ns for a die trimmed to code
+63 at ss_cold (`signoff sim signoff/ondac.toml top wake` at the five
+corners, schematic blocks with the extracted string).
