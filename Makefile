@@ -73,7 +73,10 @@ flow: seq
 # --------------------------------------------------------------------------
 # Tests: pytest, then every sign-off configuration whole
 # --------------------------------------------------------------------------
-test: setup seq layout kit-rules sizing pytest signoff pending
+# pytest runs beside the sign-off, which keeps the other cores busy
+test: setup seq layout kit-rules sizing
+	$(MAKE) --no-print-directory -j2 pytest signoff
+	$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -195,7 +195,7 @@ sizing) holds the operating points and limits at every corner and crossing.
 item                   published           this design                 reason
 =====================  ==================  ==========================  ================================================
 tail current           4 uA                8 uA (2/5 of ibias)         slew of the wake-up, 12 and 16 uA gave less A0
-tail boost             none                10-16 uA for 24-28 ns       slew of the wake-up, the loop settles at 8 uA
+tail boost             none                10-16 uA for 35-41 ns       slew of the wake-up, the loop settles at 8 uA
 pair W / L             gm/ID 10, L 5 um    3.5 / 4 um, gm/ID 8-13      A0 against settling, bottom margin of M5
 mirror W / L           gm/ID 5, L 5 um     104 / 0.5 um, gm/ID 23-38   VSG3 low enough for M1 at 1.14 V, low gds4
 tail W / L             gm/ID 5, L 5 um     2 x 3.5 / 3 um              VDS5 is only 0.2 V at vin = 0.7 V, ss_cold
@@ -362,7 +362,8 @@ shown below. The rest of the macro is not drawn.
 
 The model has one slew, the
 boosted one of the wake-up, so its code changes are faster than the
-transistors' (B2). On 30 mismatch samples at ss_hot the top bench stopped
+transistors' (B2). At the end of the boost vout rises up to 34 mV past its
+level (ff_hot) and settles again well before ready (B1). On 30 mismatch samples at ss_hot the top bench stopped
 on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
 comes from the wake bench, which ran on all 30 (README, section 3). In
 power-down at trim code 63 the operating point of the follower and bias at

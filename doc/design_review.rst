@@ -584,12 +584,14 @@ are its findings.
        wake-up settled later than without the boost at tt, ss_hot and
        ff_hot.
      - moderate
-     - The one-shot's capacitor went from 7 to 5.7 um square, so the boost
-       ends 24 to 28 ns after the release while vout is still short of its
-       level. The step bench then gives at most 1.9 mV of overshoot and
-       settles in 52 to 91 ns, against 69 to 89 ns.
-     - step bench at every corner (``buffer_slew``); top bench at every
-       corner (``ready_not_early``).
+     - Not fixed. A 5.7 um capacitor in place of 7 um ended the boost 24
+       to 28 ns after the release and cut the overshoot to 1.9 mV, and the
+       transistors settled faster, but the model's one slew and one pole
+       then missed their wake-up by up to 35 % (locked model_wakeup row,
+       CI run at b537a97), so the design keeps 7 um. vout settles again
+       well before ready.
+     - top bench at every corner (``ready_not_early``); model bench
+       (``model_wakeup``).
    * - B2
      - The model has one slew for wake-ups and code changes. It now takes
        the boosted wake-up slew, so code changes in the model slew about
@@ -616,8 +618,7 @@ are its findings.
        sized.
      - minor
      - The reviewer's ten mismatch samples (tt, ss_cold, ss_hot, ff_hot)
-       gave 33.3 to 40.1 ns for the 7 um capacitor. The 5.7 um capacitor
-       was not run on samples.
+       gave 33.3 to 40.1 ns.
      - step bench at every corner (``buffer_slew``, ``buffer_pole``).
    * - B6
      - The boost current is 10.9 uA at ss_cold (10.5 uA on one sample),

@@ -71,12 +71,14 @@ xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 * Slew boost
 * From the pull-down's release until the one-shot below ends, xm5c adds 10 to
 * 16 uA to the tail, and the wake-up slews 2.3 to 2.5 times faster. The loop
-* is compensated for the 8 uA tail only, so the boost ends 24 to 28 ns after
-* the release, while vout is still short of its level, and the follower
-* finishes at 8 uA. The tail's step at the boost's end kicks vsel through
-* the pair. A boost of 35 to 41 ns ended near the level and the kick threw
-* vout 9 to 34 mV past it. The switch ties the drain to foot, which is
-* clamped to vss in power-down, so it has no drain voltage there.
+* is compensated for the 8 uA tail only, so the boost ends 35 to 41 ns after
+* the release, near the end of the slew, and the follower settles at 8 uA.
+* The tail's step at the boost's end kicks vsel through the pair and throws
+* vout up to 34 mV past its level. A boost of 24 to 28 ns (5.7 um capacitor)
+* cut that to 2 mV and settled faster, but the model's single slew and pole
+* then missed the transistors' wake-up by up to 35 %. The switch ties the
+* drain to foot, which is clamped to vss in power-down, so it has no drain
+* voltage there.
 * Short, because the gate area loads vbn. Three tail units (31.5 um2) slowed
 * the bias block's start at en_buf, and with it the trim's reference, which
 * cut the ready lead of a die trimmed to code 63 at ss_cold from 19.1 to
@@ -97,8 +99,8 @@ xbpc  bdly   pull_dn_b vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p
 xbsk  bdly   vbn       bsrc vss sg13_lv_nmos w=1.4u  l=3u    ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * opens the sink in power-down, where it leaked 15 nA at ff_hot without it
 xbse  bsrc   en_buf    vss  vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-* about 50 fF, for a boost of 24 to 28 ns
-xbc   bdly   vss cap_cmim w=5.7u l=5.7u
+* about 75 fF, for a boost of 35 to 41 ns
+xbc   bdly   vss cap_cmim w=7u l=7u
 * long, since bdly passes the threshold slowly
 xbip  bdly_b bdly      vdd  vdd sg13_lv_pmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xbin  bdly_b bdly      vss  vss sg13_lv_nmos w=0.15u l=0.5u  ad=0.051p as=0.051p pd=0.98u ps=0.98u

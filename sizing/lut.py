@@ -376,7 +376,7 @@ def load(corner, lut_dir=LUT_DIR):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build gm/ID lookup tables")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--only", nargs="*", help="table names such as tt_27")
     args = parser.parse_args(argv)
 
@@ -386,7 +386,7 @@ def main(argv=None):
         if unknown:
             parser.error(f"unknown tables {sorted(unknown)}")
         wanted = {k: wanted[k] for k in args.only}
-    jobs = max(1, min(args.jobs, 3))
+    jobs = max(1, min(args.jobs, 8))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(build_table, n, s, t) for n, (s, t) in wanted.items()]
         for future in futures:

@@ -19,7 +19,7 @@ NMOS pair. The follower's tail is mirrored from the 20 uA bias pin through
 switches that open in power-down, when an NMOS also pulls the output to
 ground. The output switch is a transmission gate whose NMOS half closes
 first, so vout is driven from ground as soon as the pull-down lets go. For
-24 to 28 ns after that a one-shot on the bias current adds 10 to 16 uA to
+35 to 41 ns after that a one-shot on the bias current adds 10 to 16 uA to
 the 8 uA tail, so the wake-up slews about 2.3 times faster, and the loop
 settles at the tail it is compensated for. A
 sequencer synthesised onto the kit's standard cells enables the bias and
@@ -193,12 +193,14 @@ ready led settling by 74.4 to 81.4 ns. The wake-up time is a count of
 clock periods, which mismatch does not move, and the top bench's 270.2 ns
 comes from a release 1.05 ns before an edge, which adds a period.
 The
-follower's tail is boosted by 10 to 16 uA for 24 to 28 ns after the
+follower's tail is boosted by 10 to 16 uA for 35 to 41 ns after the
 pull-down's release, which raised its wake-up slew from 12.1 to 27.9 V/us at
-ss_hot, and the loop then settles at its 8 uA tail. The boost ends while
-vout is still short of its level, because the tail's step at its end kicks
-vsel through the input pair (doc/notes/follower-slew.md, sections 4.3 and 4.4,
-and review finding B1).
+ss_hot, and the loop then settles at its 8 uA tail. The tail's step at the
+end of the boost kicks vsel through the input pair, so vout rises up to 34
+mV past its level (ff_hot) and settles again well before ready. A shorter
+boost removed that and settled faster, but the model then missed the
+transistors' wake-up by up to 35 % (doc/notes/follower-slew.md, section
+4.4, and review finding B1).
 
 The offset trim adds about 1 uA to the active current at code 32, and
 changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and

@@ -343,12 +343,27 @@ stays within 1.6 mV of that level.
 | 5.3 um | 28.38 V/us, ss_cold | 1.5 mV, ff_hot | 70.4 / 77.8 / 97.4 / 62.8 / 63.6 ns |
 | 5 um | 25.78 V/us, ss_cold | 1.1 mV, all | 74.2 / 80.9 / 101.0 / 65.9 / 71.1 ns |
 
-The design takes 5.7 um, the smallest overshoot that keeps the slew and
-the best settling at three corners, 2.2 ns later than 7 um at ss_hot and
-4.7 ns later at ss_cold. Its boost runs from 1.1 to 1.7 ns after the
-release until 24.4 ns (ff_hot) to 28.3 ns (ss_cold), from the same deck
-with the boost node saved. About 1.1 mV of the overshoot at every
-capacitor is the approach of the small-signal response to its level.
+With 5.7 um the boost runs from 1.1 to 1.7 ns after the release until
+24.4 ns (ff_hot) to 28.3 ns (ss_cold), from the same deck with the boost
+node saved. About 1.1 mV of the overshoot at every capacitor is the
+approach of the small-signal response to its level.
+
+The top and wake benches ran at all five corners with 5.7 um, and ready
+led settling by 64.3 ns (ss_hot) to 88.0 ns (ff_hot), against 55.1 to
+79.3 ns with 7 um and 42.1 ns at ss_hot before the boost. The wake bench
+gave a lead of 17.46 ns for a die trimmed to code 63 at ss_cold
+(`signoff sim signoff/ondac.toml top wake` at the five corners, schematic
+blocks with the extracted string). In the CI run at b537a97 the model
+bench then missed the locked model_wakeup row: the transistors settled in
+105.0 to 146.1 ns after the pd release, against 137.3 to 155.7 ns with 7
+um, but the model, with the boosted slew and the pole of the 8 uA tail,
+took 129.5 to 170.6 ns, an error of 7.6 to 35.4 % (35.4 % at tt). With
+6.3 um the error was 6.1 to 29.2 % (`signoff sim signoff/ondac.toml model`
+at the five corners). The model has one slew and one pole. Once the boost
+ends before the slew does, the wake-up has two slews and a faster approach
+at the boosted gm, which that form cannot follow. The design keeps 7 um,
+and the shorter boost waits for a model with the boost's length and its
+own slew and pole.
 
 ## 5 Result
 
@@ -366,12 +381,3 @@ of power-down current in the follower at ff_hot, 1.7 ns of the ready lead of
 a die trimmed to code 63 at ss_cold, an overshoot of up to 34 mV at ff_hot
 before ready rises, and it raises the model's wake-up error at ss_hot from
 3.34 to 9.55 %.
-
-With the 5.7 um capacitor of section 4.4 the boost ends 24 to 28 ns after
-the release, the slew row holds at 27.89 V/us at ss_cold, and the step
-bench's overshoot is at most 1.9 mV. The top bench then ran at all five
-corners with ready leading settling by 64.3 ns (ss_hot) to 88.0 ns
-(ff_hot), against 55.1 to 79.3 ns with 7 um and 42.1 ns at ss_hot before
-the boost, and the wake bench gave a lead of 17.46 ns for a die trimmed to code
-63 at ss_cold (`signoff sim signoff/ondac.toml top wake` at the five
-corners, schematic blocks with the extracted string).
