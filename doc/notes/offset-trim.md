@@ -127,3 +127,8 @@ KLU in place of Sparse, on the same sample with those options, took 35 s
 against 40 s for the same iterations (16,998 against 16,675), and 52
 against 61 s on the nominal ss_cold deck, with every level within 1 nV,
 so the inl deck now sets it too.
+
+In the final CI run, at 02d7f50 (fresh clone, 23 min 28 s in all), the 155
+inl runs took 4,025 s together, 26 s a run on a full machine, against
+4,676 s at 4705a2c, and the 150 trim runs 1,475 s against 1,439 s, the
+latter with the slew boost's one-shot added to the follower.

@@ -536,3 +536,12 @@ through. The marks of H were chosen on nominal devices only. The wake-up
 figures under mismatch were taken from the wake bench on the same 30
 samples, which ran through (README, section 3). The stops at vref_hi are
 not mended.
+
+In the final CI run, at 02d7f50 (fresh clone, 23 min 28 s in all, with the
+boost), the transient took 225.6 s at tt, 230.9 s at ss_cold, 227.0 s at
+ss_hot, 238.2 s at fs_cold and 227.6 s at ff_hot (41,433 to 43,485
+iterations), and the whole deck 237 to 251 s, over the budget at ss_cold
+and fs_cold, so the budget stays in `signoff/pending`. CI itself came
+within its 25 minutes: the step bench took the slew and pole rows and the
+tail fault off the model bench, which had set the faults' 9.5 minutes, and
+pytest now runs beside the sign-off.
