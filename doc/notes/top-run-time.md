@@ -550,8 +550,9 @@ A tighter timeline was tried after that run: the first window 740 ns in
 place of 770, the other wake-up windows 380 ns, the code windows 370 ns,
 and the second, third and fourth wake-ups one, two and three periods
 earlier, so the run ends 234 ns (6 %) sooner. At the five corners
-(`signoff sim`, five runs at a time) it ran through with the same figures
-to 0.05 ns and 0.02 mV, but with only 3.4 % fewer iterations (39,957 to
+(`signoff sim`, five runs at a time) it ran through, with every figure
+within 0.49 ns (the ready lead at ff_hot) and 0.03 mV of the same runs on
+the present timeline, but with only 3.4 % fewer iterations (39,957 to
 42,080), since the periods left out were quiet ones. The code windows
 cannot shrink further: ready comes 243 to 262 ns after a code change,
 and the window must last 100 ns past it. The timeline was not changed.
