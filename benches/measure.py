@@ -2,8 +2,8 @@
 # ==========================================================================
 # measure.py    settling and linearity figures from bench data
 # ==========================================================================
-"""Reads the tables that the top and inl decks write with wrdata and prints
-their figures as 'name = value' lines. Any missing or unreadable input, or a
+"""Reads the tables that the top, wake, code, inl and step decks write with
+wrdata and prints their figures as 'name = value' lines. Any missing or unreadable input, or a
 waveform that never does what is measured, raises MeasureError."""
 
 import math

@@ -363,7 +363,8 @@ shown below. The rest of the macro is not drawn.
 The model has one slew, the
 boosted one of the wake-up, so its code changes are faster than the
 transistors' (B2). At the end of the boost vout rises up to 34 mV past its
-level (ff_hot) and settles again well before ready (B1). On 30 mismatch samples at ss_hot the top bench stopped
+level (ff_hot) and settles again 66 to 90 ns before ready (step deck run
+alone at the five corners, schematic follower and bias; B1). On 30 mismatch samples at ss_hot the top bench stopped
 on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
 comes from the wake bench, which ran on all 30 (README, section 3). In
 power-down at trim code 63 the operating point of the follower and bias at

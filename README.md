@@ -193,7 +193,8 @@ follower's tail is boosted by 10 to 16 uA for 35 to 41 ns after the
 pull-down's release, which raised its wake-up slew from 12.1 to 27.9 V/us at
 ss_hot, and the loop then settles at its 8 uA tail. The tail's step at the
 end of the boost kicks vsel through the input pair, so vout rises up to 34
-mV past its level (ff_hot) and settles again well before ready. A shorter
+mV past its level (ff_hot) and settles again 66 to 90 ns before ready
+(step deck run alone at the five corners, schematic follower and bias). A shorter
 boost removed that and settled faster, but the model then missed the
 transistors' wake-up by up to 35 % (doc/notes/follower-slew.md, section
 4.4, and review finding B1).
