@@ -369,9 +369,10 @@ on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
 comes from the wake bench, which ran on all 30 (README, section 3). In
 power-down at trim code 63 the operating point of the follower and bias at
 ss_cold needs a transient start, because nodes between the trim's open
-switches float (review finding T4). The top bench's whole deck takes 237
-to 251 s a corner in CI, over its budget of 4 minutes at ss_cold and
-fs_cold (README, section 3), and the budget is listed in
+switches float (review finding T4). The top bench's whole deck took 260
+to 277 s a corner in the final CI run (237 to 251 s in the one before,
+with the same iterations), over its budget of 4 minutes, and CI took 25 min
+15 s against 25 minutes (README, section 3). Both budgets are listed in
 ``signoff/pending``. The inl sweep falls back to gmin stepping at most code
 changes of a mismatch sample, because of the trim's devices on mir, and the
 cause in the solver was not found.

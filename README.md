@@ -111,9 +111,9 @@ after a code change ready leads settling by only 10.6 ns (code bench at tt).
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ondac.toml` in the final
-CI run of this design, at commit 02d7f50 (`.ci/run` on a fresh clone with an
-empty HOME), with the trim pins at code 32 for every row but the trim's own. The transistor figures are from the kit's devices with the string's
+The figures below come from `signoff run signoff/ondac.toml` in the CI run
+of this design at commit 02d7f50 (`.ci/run` on a fresh clone with an empty
+HOME); the final run, at 13363bd, gave the same worst figures, with the trim pins at code 32 for every row but the trim's own. The transistor figures are from the kit's devices with the string's
 extracted layout and the schematic netlists of the other blocks, with
 estimated wire loads, so the sign-off labels them "schematic". Every bench
 drives d, pd and clk through 2.1 kOhm from ramps of a kit buffer's edge
@@ -205,13 +205,18 @@ changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
 still settles at least 17 ns before ready (wake bench at ss_cold and
 ss_hot).
 
-The final CI run, at 02d7f50, took 23 min 28 s on 8 cores with 159 CPU
-minutes (9,479 s user and 79 s system, `.ci/run` under `/usr/bin/time` with
-an empty HOME), within its budget of 25 minutes. The spec check took 1,142 s
-and the planted faults 232 s. The top bench's transient took 226 to 238 s a
-corner (ngspice `rusage`, 41,400 to 43,500 iterations), and its whole deck,
-with the delay's own run and both operating points, 237 to 251 s, over its
-4 minutes at ss_cold and fs_cold. That budget is listed in
+The final CI run, at 13363bd, took 25 min 15 s on 8 cores with 170 CPU
+minutes (10,139 s user and 81 s system, `.ci/run` under `/usr/bin/time`
+with an empty HOME), 15 s over its budget of 25 minutes. The spec check
+took 1,228 s and the planted faults 248 s. The run before it, at 02d7f50,
+with the same decks and netlists (the commits between change comments and
+docs only), took 23 min 28 s with 159 CPU minutes. Both runs gave the same
+figures and the same iterations in the top bench, and the later one took
+about 8 % longer an iteration on this machine. In the final run the top
+bench's transient took 246 to 263 s a corner (ngspice `rusage`, 41,400 to
+43,500 iterations), and its whole deck, with the delay's own run and both
+operating points, 260 to 277 s, over its 4 minutes at every corner (226 to
+238 s and 237 to 251 s at 02d7f50). Both budgets are listed in
 `signoff/pending`. The inl sweep still falls back to gmin stepping at most
 code changes of a mismatch sample, because of the trim's devices on mir
 (doc/notes/offset-trim.md, section 6). The follower's A0 is 27.0 to 29.9 dB over the locked

@@ -542,7 +542,7 @@ boost), the transient took 225.6 s at tt, 230.9 s at ss_cold, 227.0 s at
 ss_hot, 238.2 s at fs_cold and 227.6 s at ff_hot (41,433 to 43,485
 iterations), and the whole deck 237 to 251 s, over the budget at ss_cold
 and fs_cold, so the budget stays in `signoff/pending`. CI itself came
-within its 25 minutes: the step bench took the slew and pole rows and the
+within its 25 minutes in that run: the step bench took the slew and pole rows and the
 tail fault off the model bench, which had set the faults' 9.5 minutes, and
 pytest now runs beside the sign-off.
 
@@ -556,3 +556,9 @@ the present timeline, but with only 3.4 % fewer iterations (39,957 to
 42,080), since the periods left out were quiet ones. The code windows
 cannot shrink further: ready comes 243 to 262 ns after a code change,
 and the window must last 100 ns past it. The timeline was not changed.
+
+The final CI run, at 13363bd, whose decks and netlists equal those of
+02d7f50, took 25 min 15 s in all. Its top bench had the same time points
+and iterations at every corner, but the transient took 246.3 to 262.7 s
+and the whole deck 260 to 277 s, about 8 % longer an iteration, over the
+budget at every corner. Both budgets are in `signoff/pending` again.
