@@ -14,10 +14,10 @@ ONDAC top bench: wake-up, code steps and power-down of the whole macro
 * releases its reset, trail after pd falls, so each release comes trail
 * earlier. The control block measures trail at the corner first. A release
 * 0.2 to 1.5 ns before an edge leaves the sample latch too short a low
-* phase, so the first load waits for a second sample and ready comes one
-* period later. The two early releases sit about 1.05 ns and 0.3 ns before
-* their edges at mid-rail, inside that window at the slow and the fast
-* corners.
+* phase to take d before that edge, so the register can miss d there and
+* load it only after a confirm, as for a code change, and ready comes one
+* or two periods later. The two early releases sit about 1.05 ns and 0.3 ns
+* before their edges at mid-rail.
 .param tclk  = {1/fclk}
 .param trail = 2n
 .param tw1 = {2*tclk + 3n - trail}       tp1 = {tw1 + 770n}

@@ -59,7 +59,8 @@ pin                direction  description
 =================  =========  ===============================================================
 vdd, vss           supply     1.14 V to 1.26 V
 vref_lo, vref_hi   input      0.7 V and 0.9 V reference taps, each through 1 kOhm
-ibias              input      20 uA into the pin, switched off in power-down
+ibias              input      20 uA into the pin, from a source whose compliance is no higher
+                              than vdd, switched off in power-down
 d[5:0]             input      code, asynchronous to clk
 trim[5:0]          input      offset trim, offset binary, 32 = no trim, static, at rail levels
                               before pd falls, changed only in power-down
@@ -73,8 +74,9 @@ The timing of the digital pins is given below in clock periods (T = 31.25 ns
 at 32 MHz). The sequencer samples d in the low phase after a rising edge of
 clk and loads its code register only on a rising edge that finds d equal to
 that sample, so the code must hold for a whole period before it reaches the
-tree. A pulse of d shorter than a period never reaches vout, though it drops
-ready for its width.
+tree. A pulse of d shorter than a period never reaches vout. It drops ready
+for its width, or, if it spans a rising edge of clk, until the confirm and
+count of a code change have run.
 
 ===================================================  ===================  =========================================
 event                                                time                 note
@@ -87,9 +89,11 @@ reset release to en_bias and en_str                  no clock needed      bias a
 reset release to en_buf                              first rising edge    the amplifier node is clamped until
                                                                           the pull-down lets go
 reset release to pull-down release                   second rising edge
-reset release to ready high                          falling edge after   one period later if the reset lets go
-                                                     the seventh rising   0.2 to 1.5 ns before an edge
-                                                     edge
+reset release to ready high                          falling edge after   if the reset lets go 0.2 to 1.5 ns before
+                                                     the seventh rising   an edge, the register can miss d at that
+                                                     edge                 edge and hold 0 until d is loaded after a
+                                                                          confirm, as for a code change, and ready
+                                                                          rises one or two periods later
 pd pulse width                                       at least 1 T         shorter pulses may be missed
 ===================================================  ===================  =========================================
 
@@ -110,10 +114,17 @@ parameter              range                note
 supply vdd             1.14 V to 1.26 V
 temperature            -40 C to 105 C
 vref_lo, vref_hi       0.7 V, 0.9 V         each through 1 kOhm
-ibias                  20 uA                into the pin
+ibias                  20 uA                into the pin, from a source whose
+                                            compliance is no higher than vdd
 load on vout           50 fF
 clk                    32 MHz
 =====================  ===================  ==================================
+
+In power-down the ibias pin's NMOS switch opens and the pin rises to the
+compliance of the source that feeds it. The switch is a thin-oxide sg13_lv
+device, so a source on a rail above vdd would hold that voltage on its drain
+for as long as the macro sleeps. The benches feed the pin from a source on
+vdd.
 
 The sign-off runs every row at the corners below. The passives follow the
 transistors at the slow and fast corners (wcs and bcs of the kit's resistor,
@@ -362,9 +373,13 @@ shown below. The rest of the macro is not drawn.
 
 The model has one slew, the
 boosted one of the wake-up, so its code changes are faster than the
-transistors' (B2). At the end of the boost vout rises up to 34 mV past its
-level (ff_hot) and settles again 66 to 90 ns before ready (step deck run
-alone at the five corners, schematic follower and bias; B1). On 30 mismatch samples at ss_hot the top bench stopped
+transistors' (B2). At the end of the boost the follower and bias alone rise
+up to 34 mV past their level (ff_hot; step deck run alone at the five
+corners). The whole macro rises further, 45.7 mV past its final level in a
+wake-up at code 63 at ff_hot (wake bench) and 46.7 mV in the code bench's
+wake-up at code 21 at tt, and settles again 85.8 ns and 78.1 ns before
+ready (``signoff sim`` of each bench at 124fc0a, schematic blocks with the
+extracted string; B1). On 30 mismatch samples at ss_hot the top bench stopped
 on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
 comes from the wake bench, which ran on all 30 (README, section 3). In
 power-down at trim code 63 the operating point of the follower and bias at

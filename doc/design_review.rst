@@ -405,6 +405,13 @@ that review.
      - minor
      - As R22.
      - CI times in the README.
+   * - R30
+     - The documents misstated a late reset's wait, d pulses spanning an
+       edge, the code-change lead, the macro's overshoot and the bias
+       source's compliance.
+     - minor
+     - README and datasheet corrected.
+     - code bench at tt, wake bench at ff_hot.
 
 5 Review of the power gate
 ==========================

@@ -13,7 +13,8 @@ xi2n en_buf_b en_buf vss vss sg13_lv_nmos w=0.5u l=0.25u ad=0.17p as=0.17p pd=1.
 
 * ibias switch and gate clamp
 * NMOS switch because the M6 gate sits near 0.5 V and an NMOS still has
-* 0.6 V of gate drive there at 1.14 V.
+* 0.6 V of gate drive there at 1.14 V. In power-down its drain sits at the
+* bias source's compliance, which must be no higher than vdd.
 xsw ibias en_bias gate vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcl1 gate en_bias_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

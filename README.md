@@ -84,7 +84,7 @@ The macro has the pins below. Digital pins are 1.2 V CMOS on vdd.
 |---|---|---|
 | vdd, vss | supply | 1.14 V to 1.26 V, -40 C to 105 C |
 | vref_lo, vref_hi | input | 0.7 V and 0.9 V reference taps, each through 1 kOhm |
-| ibias | input | 20 uA into the pin; the pin's switch opens in power-down |
+| ibias | input | 20 uA into the pin, from a source whose compliance is no higher than vdd; the pin's switch opens in power-down |
 | d[5:0] | input | code, asynchronous to clk (timing below) |
 | trim[5:0] | input | follower offset trim, offset binary, 32 = no trim; static at rail levels before pd falls, changed only in power-down (a change while awake moves vout and leaves ready high) |
 | pd | input | 1 = power-down, asynchronous; held at 1 while vdd ramps; pulses of at least one clock period |
@@ -96,18 +96,29 @@ The d pins need no set-up time. A change of d drops ready at once. The
 sequencer samples d in the low phase after the next rising edge of clk, and
 the code register loads it only after a rising edge that finds d still equal
 to that sample, that is after d has been stable for a whole period. A pulse
-of d shorter than a period therefore never reaches vout, though it drops
-ready for its width. After the load, ready rises at the falling edge of clk
-that follows the fifth rising edge. A code change therefore reaches the tree
+of d shorter than a period therefore never reaches vout. It drops ready for
+its width, or, if it spans a rising edge of clk, until the confirm and count
+of a code change have run. After the load, ready rises at the falling edge
+of clk that follows the fifth rising edge. A code change therefore reaches the tree
 two and a half to three and a half periods after it, and ready comes 7.5 to
 8.5 periods after it. At pd release the power gate holds the sequencer in
 reset for 2.0 to 3.0 ns while its rail comes up, and the edges below count
 from the first rising edge after that. From the reset's release the
 register follows d until the first rising edge, en_buf rises at the first
 edge, the pull-down lets go at the second, and ready rises at the falling
-edge after the seventh. The ready count stays at five edges after a load,
-although a wake-up settles more than a clock period before ready, because
-after a code change ready leads settling by only 10.6 ns (code bench at tt).
+edge after the seventh. If the reset lets go 0.2 to 1.5 ns before an edge,
+the register can miss d at that edge and hold 0 until d is loaded after a
+confirm, as for a code change, and ready rises one or two periods later.
+
+The count of five edges is the same after a load and after the pull-down's
+release. After the code bench's two code changes ready leads settling by
+111.4 ns and 112.7 ns, but after a wake-up of a die trimmed to an end of its
+range it leads by only 17.4 ns at ss_cold (wake bench, section 3), so the
+count cannot lose an edge. The code bench's figures come from `signoff sim
+signoff/ondac.toml code --corner tt` at 124fc0a (schematic blocks with the
+extracted string). Its least lead, 10.6 ns, is that of its 10 ns pulse to
+code 63, which spans no rising edge: vout stays in its band, and ready comes
+back when the pulse ends.
 
 ## 3 Results
 
@@ -140,7 +151,7 @@ every row at every corner from the same run.
 | reference current in power-down (own row) | power | schematic, extracted string | at most 0.1 uA | 0.006 uA | ff_hot |
 | gated rail when the sequencer's reset lets go (own row) | pgate | schematic, extracted string | at least 90 % | 99.3 % | ss_cold |
 | vout move while ready is high (own row) | code | schematic, extracted string | at most 1.6 mV | 0.027 mV | tt |
-| ready lead after each code change (own row) | code | schematic, extracted string | at least 0 ns | 10.6 ns | tt |
+| ready lead after each code change (own row); the worst is the window of a 10 ns pulse that vout does not follow | code | schematic, extracted string | at least 0 ns | 10.6 ns | tt |
 | model wake-up against the transistors | model | model against schematic, extracted string | at most 15 % | 9.5 % | ss_hot |
 | follower slew (own row) | step | schematic follower and bias | at least 20 V/us | 27.9 V/us | ss_cold |
 | follower pole after the slew (own row) | step | schematic follower and bias | at most 20 ns | 16.5 ns | ss_hot |
@@ -175,8 +186,12 @@ leakage and the always-on gates draw 53 nA together (pd_blocks bench,
 datasheet section 5). The rail is at 90 % of vdd 1.0 to 1.6 ns after pd
 falls, and the reset lets go 2.0 to 3.0 ns after it (pgate bench,
 `signoff sim` at the five corners, schematic blocks with the extracted
-string). Wake-ups whose reset lets go about 0.3 ns or 1.05 ns before a
-clock edge take one period more, so the wake-up row is 268 to 270 ns. That
+string). In two of the top bench's four wake-ups the reset lets go about
+1.05 ns and 0.3 ns before a clock edge. Where the register misses d at that
+edge and loads it after a confirm (section 2), ready rises two periods after
+the count of seven from that edge. The count alone ends 6.5 periods after
+the edge, 205 to 207 ns after pd release, and the wake-up row is 268 to
+270 ns at every corner. That
 is within 10 % of the 300 ns stretch limit, so the wake-up was run on 30
 mismatch samples at ss_hot outside CI on the present design. The top bench
 (`signoff sim signoff/ondac.toml top --corner ss_hot --samples 30`) ran
@@ -187,17 +202,23 @@ edge (`signoff sim signoff/ondac.toml wake --corner ss_hot --samples 30
 --at trim=32`), ran on all 30: the wake-up was 231.93 to 231.96 ns and
 ready led settling by 74.4 to 81.4 ns. The wake-up time is a count of
 clock periods, which mismatch does not move, and the top bench's 270.2 ns
-comes from a release 1.05 ns before an edge, which adds a period.
-The
-follower's tail is boosted by 10 to 16 uA for 35 to 41 ns after the
+comes from a release 1.05 ns before an edge, which adds two periods.
+The follower's tail is boosted by 10 to 16 uA for 35 to 41 ns after the
 pull-down's release, which raised its wake-up slew from 12.1 to 27.9 V/us at
 ss_hot, and the loop then settles at its 8 uA tail. The tail's step at the
-end of the boost kicks vsel through the input pair, so vout rises up to 34
-mV past its level (ff_hot) and settles again 66 to 90 ns before ready
-(step deck run alone at the five corners, schematic follower and bias). A shorter
-boost removed that and settled faster, but the model then missed the
-transistors' wake-up by up to 35 % (doc/notes/follower-slew.md, section
-4.4, and review finding B1).
+end of the boost kicks vsel through the input pair. The follower and bias
+alone rise up to 34 mV past their level (ff_hot; step deck run alone at the
+five corners). The whole macro rises further: 45.7 mV past its final level
+in a wake-up at code 63 at ff_hot (`signoff sim signoff/ondac.toml wake
+--corner ff_hot --at trim=32`) and 46.7 mV in the code bench's wake-up at
+code 21 at tt, each the peak after the pull-down's release less the mean of
+the window's last 50 ns, from the runs at 124fc0a (schematic blocks with the
+extracted string). vout settles again 85.8 ns and 78.1 ns before ready in
+those runs, and the top bench's settling times, which count the overshoot,
+lead ready by 55.1 ns or more at every corner. A shorter boost removed the
+overshoot and settled faster, but the model then missed the transistors'
+wake-up by up to 35 % (note on the follower's slew, section 4.4, and review
+finding B1).
 
 The offset trim adds about 1 uA to the active current at code 32, and
 changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and

@@ -378,6 +378,7 @@ The slew boost of 324ea56 meets the row at every corner, at 27.93 V/us at
 ss_cold and 27.95 V/us at ss_hot, and every other row holds. It shortens
 the wake-up's settling by 18 to 34 ns in the model bench. It costs 1.5 nA
 of power-down current in the follower at ff_hot, 1.7 ns of the ready lead of
-a die trimmed to code 63 at ss_cold, an overshoot of up to 34 mV at ff_hot
-before ready rises, and it raises the model's wake-up error at ss_hot from
+a die trimmed to code 63 at ss_cold, an overshoot before ready rises (up to
+34 mV at ff_hot in the step deck, 45.7 mV in the whole macro's wake bench at
+ff_hot at 124fc0a), and it raises the model's wake-up error at ss_hot from
 3.34 to 9.55 %.
