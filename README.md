@@ -124,7 +124,7 @@ back when the pulse ends.
 
 The figures below come from `signoff run signoff/ondac.toml` in the CI run
 of this design at commit 02d7f50 (`.ci/run` on a fresh clone with an empty
-HOME); the final run, at 13363bd, gave the same worst figures, with the trim pins at code 32 for every row but the trim's own. The transistor figures are from the kit's devices with the string's
+HOME); the runs at 13363bd and 25c2096 gave the same worst figures, with the trim pins at code 32 for every row but the trim's own. The transistor figures are from the kit's devices with the string's
 extracted layout and the schematic netlists of the other blocks, with
 estimated wire loads, so the sign-off labels them "schematic". Every bench
 drives d, pd and clk through 2.1 kOhm from ramps of a kit buffer's edge
@@ -226,14 +226,20 @@ changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
 still settles at least 17 ns before ready (wake bench at ss_cold and
 ss_hot).
 
-The final CI run, at 13363bd, took 25 min 15 s on 8 cores with 170 CPU
-minutes (10,139 s user and 81 s system, `.ci/run` under `/usr/bin/time`
-with an empty HOME), 15 s over its budget of 25 minutes. The spec check
-took 1,228 s and the planted faults 248 s. The run before it, at 02d7f50,
+The latest CI run, at 25c2096, took 27 min 4 s on 8 cores with 181 CPU
+minutes (10,751 s user and 100 s system, `.ci/run` under `/usr/bin/time`
+on a fresh clone with an empty HOME), over its budget of 25 minutes. The
+spec check took 1,343 s and the planted faults 247 s. Its decks and
+netlists differ from those of 13363bd in comments only, and it gave the
+same figures and the same top-bench iterations; the top bench's transient
+took 261 to 280 s a corner and its whole deck 275 to 294 s (from the run
+folder's file times). The run at 13363bd took 25 min 15 s with 170 CPU
+minutes (10,139 s user and 81 s system), 15 s over the budget, with the
+spec check at 1,228 s and the planted faults at 248 s. The run before it, at 02d7f50,
 with the same decks and netlists (the commits between change comments and
-docs only), took 23 min 28 s with 159 CPU minutes. Both runs gave the same
+docs only), took 23 min 28 s with 159 CPU minutes. Those two runs gave the same
 figures and the same iterations in the top bench, and the later one took
-about 8 % longer an iteration on this machine. In the final run the top
+about 8 % longer an iteration on this machine. In the run at 13363bd the top
 bench's transient took 246 to 263 s a corner (ngspice `rusage`, 41,400 to
 43,500 iterations), and its whole deck, with the delay's own run and both
 operating points, 260 to 277 s, over its 4 minutes at every corner (226 to

@@ -562,3 +562,8 @@ The final CI run, at 13363bd, whose decks and netlists equal those of
 and iterations at every corner, but the transient took 246.3 to 262.7 s
 and the whole deck 260 to 277 s, about 8 % longer an iteration, over the
 budget at every corner. Both budgets are in `signoff/pending` again.
+
+The CI run at 25c2096, whose decks and netlists differ from 13363bd's in
+comments only, took 27 min 4 s with 181 CPU minutes. Its top bench had the
+same iterations again, the transient took 261.1 to 279.8 s and the whole
+deck 275 to 294 s (run folder's file times).
