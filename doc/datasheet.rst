@@ -384,11 +384,9 @@ on 'timestep too small' at vref_hi in 17 runs, so the wake-up under mismatch
 comes from the wake bench, which ran on all 30 (README, section 3). In
 power-down at trim code 63 the operating point of the follower and bias at
 ss_cold needs a transient start, because nodes between the trim's open
-switches float (review finding T4). The top bench's whole deck took 275
-to 294 s a corner in the latest CI run, at 25c2096 (260 to 277 s at
-13363bd and 237 to 251 s at 02d7f50, with the same iterations), over its
-budget of 4 minutes, and CI took 27 min 4 s (25 min 15 s at 13363bd)
-against 25 minutes (README, section 3). Both budgets are listed in
+switches float (review finding T4). The top bench's whole deck and the
+whole CI run are over their budgets of 4 and 25 minutes (README, section
+3). Both budgets are listed in
 ``signoff/pending``. The inl sweep falls back to gmin stepping at most code
 changes of a mismatch sample, because of the trim's devices on mir, and the
 cause in the solver was not found.

@@ -74,10 +74,9 @@ xclf foot en_buf_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 * is compensated for the 8 uA tail only, so the boost ends 35 to 41 ns after
 * the release, near the end of the slew, and the follower settles at 8 uA.
 * The tail's step at the boost's end kicks vsel through the pair and throws
-* vout past its level: up to 34 mV with the follower and bias alone (step
-* deck), and 45.7 mV and 46.7 mV in the whole macro (wake bench at ff_hot,
-* code bench at tt). A boost of 24 to 28 ns (5.7 um capacitor) cut it to
-* 2 mV in the analog core with timed enables and settled faster, but the model's single slew and pole
+* vout past its level, further in the whole macro than with the follower
+* and bias alone (datasheet, section 12). A boost of 24 to 28 ns (5.7 um
+* capacitor) cut that to 2 mV in the analog core and settled faster, but the model's single slew and pole
 * then missed the transistors' wake-up by up to 35 %. The switch ties the
 * drain to foot, which is clamped to vss in power-down, so it has no drain
 * voltage there.

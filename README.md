@@ -229,22 +229,15 @@ ss_hot).
 The latest CI run, at 25c2096, took 27 min 4 s on 8 cores with 181 CPU
 minutes (10,751 s user and 100 s system, `.ci/run` under `/usr/bin/time`
 on a fresh clone with an empty HOME), over its budget of 25 minutes. The
-spec check took 1,343 s and the planted faults 247 s. Its decks and
-netlists differ from those of 13363bd in comments only, and it gave the
-same figures and the same top-bench iterations; the top bench's transient
-took 261 to 280 s a corner and its whole deck 275 to 294 s (from the run
-folder's file times). The run at 13363bd took 25 min 15 s with 170 CPU
-minutes (10,139 s user and 81 s system), 15 s over the budget, with the
-spec check at 1,228 s and the planted faults at 248 s. The run before it, at 02d7f50,
-with the same decks and netlists (the commits between change comments and
-docs only), took 23 min 28 s with 159 CPU minutes. Those two runs gave the same
-figures and the same iterations in the top bench, and the later one took
-about 8 % longer an iteration on this machine. In the run at 13363bd the top
-bench's transient took 246 to 263 s a corner (ngspice `rusage`, 41,400 to
-43,500 iterations), and its whole deck, with the delay's own run and both
-operating points, 260 to 277 s, over its 4 minutes at every corner (226 to
-238 s and 237 to 251 s at 02d7f50). Both budgets are listed in
-`signoff/pending`. The inl sweep still falls back to gmin stepping at most
+spec check took 1,343 s and the planted faults 247 s. The top bench's
+transient took 261 to 280 s a corner (ngspice `rusage`, 41,433 to 43,485
+iterations), and its whole deck, with the delay's own run and both
+operating points, 275 to 294 s (the run folder's file times), over its 4
+minutes at every corner. The runs at 02d7f50 and 13363bd, whose decks and
+netlists differ from these in comments only, gave the same figures and
+top-bench iterations in 23 min 28 s (159 CPU minutes) and 25 min 15 s (170
+CPU minutes), so the time of an iteration on this machine varies by up to a
+sixth from run to run. Both budgets are listed in `signoff/pending`. The inl sweep still falls back to gmin stepping at most
 code changes of a mismatch sample, because of the trim's devices on mir
 (doc/notes/offset-trim.md, section 6). The follower's A0 is 27.0 to 29.9 dB over the locked
 corners (`signoff sim` of the stab bench at 1 kHz on the follower of
