@@ -226,18 +226,19 @@ changes the other locked figures by less than 0.5 ns, 0.03 deg, 0.4 nA and
 still settles at least 17 ns before ready (wake bench at ss_cold and
 ss_hot).
 
-The latest CI run, at 25c2096, took 27 min 4 s on 8 cores with 181 CPU
-minutes (10,751 s user and 100 s system, `.ci/run` under `/usr/bin/time`
+The final CI run, at e4061ed, took 27 min 41 s on 8 cores with 179 CPU
+minutes (10,660 s user and 94 s system, `.ci/run` under `/usr/bin/time`
 on a fresh clone with an empty HOME), over its budget of 25 minutes. The
-spec check took 1,343 s and the planted faults 247 s. The top bench's
-transient took 261 to 280 s a corner (ngspice `rusage`, 41,433 to 43,485
+spec check took 1,340 s and the planted faults 282 s. The top bench's
+transient took 321 to 347 s a corner (ngspice `rusage`, 41,433 to 43,485
 iterations), and its whole deck, with the delay's own run and both
-operating points, 275 to 294 s (the run folder's file times), over its 4
-minutes at every corner. The runs at 02d7f50 and 13363bd, whose decks and
-netlists differ from these in comments only, gave the same figures and
-top-bench iterations in 23 min 28 s (159 CPU minutes) and 25 min 15 s (170
-CPU minutes), so the time of an iteration on this machine varies by up to a
-sixth from run to run. Both budgets are listed in `signoff/pending`. The inl sweep still falls back to gmin stepping at most
+operating points, 336 to 362 s (the run folder's file times), over its 4
+minutes at every corner. The runs at 02d7f50, 13363bd and 25c2096, whose
+decks and netlists differ from these in comments only, gave the same
+figures and top-bench iterations in 23 min 28 s (159 CPU minutes), 25 min
+15 s (170) and 27 min 4 s (181), with the top bench's transient at 226 to
+238 s, 246 to 263 s and 261 to 280 s, so the time of an iteration on this
+machine varied by up to 54 % from run to run. Both budgets are listed in `signoff/pending`. The inl sweep still falls back to gmin stepping at most
 code changes of a mismatch sample, because of the trim's devices on mir
 (doc/notes/offset-trim.md, section 6). The follower's A0 is 27.0 to 29.9 dB over the locked
 corners (`signoff sim` of the stab bench at 1 kHz on the follower of

@@ -566,4 +566,7 @@ budget at every corner. Both budgets are in `signoff/pending` again.
 The CI run at 25c2096, whose decks and netlists differ from 13363bd's in
 comments only, took 27 min 4 s with 181 CPU minutes. Its top bench had the
 same iterations again, the transient took 261.1 to 279.8 s and the whole
-deck 275 to 294 s (run folder's file times).
+deck 275 to 294 s (run folder's file times). The run at e4061ed, again with
+the decks as they were but for comments, took 27 min 41 s with 179 CPU
+minutes; its transient took 321.4 to 347.1 s and its whole deck 336 to
+362 s, with the same iterations.
